@@ -9,10 +9,22 @@ TABLES  := build/tables
 CHARTS  := build/charts
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
+SIZED   := $(BUFFER)/sizes.toml $(BUFFER)/predicted.toml $(BUFFER)/dac_buffer.spice
+JOBS    ?= $(shell nproc)
 
 .PHONY: all test cargo-test signoff charts check-prediction clean
 
 all: $(TABLES) $(CHARTS) $(SIZED) $(BUFFER)/tiles.stamp
+
+# every target but clean needs the kit
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
+ifeq ($(wildcard $(KIT_LIB)),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no sky130A model library ($(KIT_LIB)))
+endif
+endif
 
 # each stage prints its own wall time
 TIMED = @start=$$(date +%s); $(1); status=$$?; \
@@ -26,8 +38,6 @@ $(SIZER): $(SOURCES)
 	$(CARGO) build --release --locked
 	@touch $@
 
-SIZED := $(BUFFER)/sizes.toml $(BUFFER)/predicted.toml $(BUFFER)/dac_buffer.spice
-
 $(SIZED) &: $(SIZER) designs/dac_buffer.toml signoff/dac_buffer.limits.toml $(TABLES)
 	$(call TIMED,$(SIZER) size designs/dac_buffer.toml signoff/dac_buffer.limits.toml $(TABLES) $(BUFFER))
 
@@ -40,11 +50,10 @@ $(BUFFER)/tiles.stamp: $(SIZER) $(BUFFER)/sizes.toml
 # ----------------------------------------------------------------------------
 
 # The tables hang on the sweep deck and the kit alone, so a patch under src/
-# never sweeps them again. They are written aside and moved in whole.
+# never sweeps them again. The sizer writes them aside and moves them in whole.
 $(TABLES): benches/table_sweep.sp $(KIT_LIB) | $(SIZER)
-	@rm -rf $@.partial
-	$(call TIMED,$(SIZER) tables $@.partial)
-	@rm -rf $@ && mv $@.partial $@ && touch $@
+	$(call TIMED,$(SIZER) tables $@ --jobs $(JOBS))
+	@touch $@
 
 $(CHARTS): $(TABLES) $(SIZER)
 	$(SIZER) plot $(TABLES) $@

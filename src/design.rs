@@ -3,47 +3,12 @@
 // ----------------------------------------------------------------------------
 
 use serde::Deserialize;
-use std::fmt;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
+use crate::inputs::{plain_name, Source};
 use crate::placement::{self, GroupKind};
 
-#[derive(Debug)]
-pub struct DesignError {
-    pub file: PathBuf,
-    pub key: String,
-    pub message: String,
-}
-
-impl fmt::Display for DesignError {
-    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        if self.key.is_empty() {
-            write!(f, "{}: {}", self.file.display(), self.message)
-        } else {
-            write!(f, "{}: key '{}': {}", self.file.display(), self.key, self.message)
-        }
-    }
-}
-
-impl std::error::Error for DesignError {}
-
-fn read_toml<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T, DesignError> {
-    let fail = |key: String, message: String| DesignError { file: path.to_path_buf(), key, message };
-    let text = std::fs::read_to_string(path).map_err(|e| fail(String::new(), format!("cannot read: {e}")))?;
-    toml::from_str(&text).map_err(|e| {
-        let key = quoted_key(e.message()).unwrap_or_default();
-        let line = e.span().map(|s| text[..s.start].lines().count().max(1));
-        let place = line.map(|n| format!(" (line {n})")).unwrap_or_default();
-        fail(key, format!("{}{place}", e.message()))
-    })
-}
-
-// toml names the offending key in backquotes
-fn quoted_key(message: &str) -> Option<String> {
-    let start = message.find('`')? + 1;
-    let end = start + message[start..].find('`')?;
-    Some(message[start..end].to_string())
-}
+pub use crate::inputs::InputError as DesignError;
 
 const GRID_NM: i64 = 5;
 
@@ -96,27 +61,28 @@ pub struct Design {
 
 impl Design {
     pub fn load(path: &Path) -> Result<Design, DesignError> {
-        let fail = |key: &str, message: String| DesignError { file: path.to_path_buf(), key: key.into(), message };
-        let design: Design = read_toml(path)?;
+        let source = Source::read(path)?;
+        let design: Design = source.parse()?;
+        let fail = |table: &str, key: &str, message: String| source.key_error(table, key, message);
         if design.topology != "class_ab_buffer" {
-            return Err(fail("topology", format!("unknown topology '{}'", design.topology)));
+            return Err(fail("", "topology", format!("unknown topology '{}'", design.topology)));
         }
         if to_grid(design.finger_width_um).filter(|w| *w >= 420).is_none() {
-            return Err(fail("finger_width_um", format!("{} um is not a width of 0.42 um or more on the 5 nm grid", design.finger_width_um)));
+            return Err(fail("", "finger_width_um", format!("{} um is not a width of 0.42 um or more on the 5 nm grid", design.finger_width_um)));
         }
         if !(design.load.capacitance_pf > 0.0) {
-            return Err(fail("load.capacitance_pf", "must be positive".into()));
+            return Err(fail("load", "capacitance_pf", "must be positive".into()));
         }
         if !(design.load.resistance_kohm > 0.0) {
-            return Err(fail("load.resistance_kohm", "must be positive".into()));
+            return Err(fail("load", "resistance_kohm", "must be positive".into()));
         }
         let [low, high] = design.margins.phase_margin_deg;
         if !(low < high) {
-            return Err(fail("margins.phase_margin_deg", "needs a low and a higher bound".into()));
+            return Err(fail("margins", "phase_margin_deg", "needs a low and a higher bound".into()));
         }
         let grid = &design.lengths.grid_um;
         if grid.is_empty() || grid.iter().any(|l| to_grid(*l).filter(|nm| *nm >= MIN_LENGTH_NM).is_none()) {
-            return Err(fail("lengths.grid_um", "every length must be 0.5 um or more on the 5 nm grid".into()));
+            return Err(fail("lengths", "grid_um", "every length must be 0.5 um or more on the 5 nm grid".into()));
         }
         Ok(design)
     }
@@ -207,15 +173,25 @@ pub struct Tile {
 const MIN_LENGTH_NM: i64 = 500;
 
 pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
-    let sizes: Sizes = read_toml(path)?;
-    let fail = |key: String, message: String| DesignError { file: path.to_path_buf(), key, message };
-    let finger_width_nm = to_grid(sizes.finger_width_um)
-        .filter(|w| *w >= 420)
-        .ok_or_else(|| fail("finger_width_um".into(), format!("{} um is not a width of 0.42 um or more on the 5 nm grid", sizes.finger_width_um)))?;
+    let source = Source::read(path)?;
+    let sizes: Sizes = source.parse()?;
+    let finger_width_nm = to_grid(sizes.finger_width_um).filter(|w| *w >= 420).ok_or_else(|| {
+        source.key_error("", "finger_width_um", format!("{} um is not a width of 0.42 um or more on the 5 nm grid", sizes.finger_width_um))
+    })?;
+
+    // names become file, cell and SPICE names
+    for (index, device) in sizes.device.iter().enumerate() {
+        if !plain_name(&device.name) {
+            return Err(source.entry_error("device", index, &device.name, "name", "a device name is a letter followed by letters, digits and underscores"));
+        }
+    }
 
     let mut tiles = Vec::new();
     for (index, tile) in sizes.tile.iter().enumerate() {
-        let key = |name: &str| format!("tile[{index}].{name}");
+        let tile_error = |key: &str, message: String| source.entry_error("tile", index, &tile.name, key, message);
+        if !plain_name(&tile.name) {
+            return Err(tile_error("name", "a tile name is a letter followed by letters, digits and underscores".into()));
+        }
         let mut members = Vec::new();
         for name in &tile.devices {
             let (d, device) = sizes
@@ -223,29 +199,29 @@ pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
                 .iter()
                 .enumerate()
                 .find(|(_, d)| &d.name == name)
-                .ok_or_else(|| fail(key("devices"), format!("no device '{name}'")))?;
+                .ok_or_else(|| tile_error("devices", format!("no device '{name}'")))?;
             members.push((d, device));
         }
         if members.len() != 2 {
-            return Err(fail(key("devices"), format!("a tile holds two devices, not {}", members.len())));
+            return Err(tile_error("devices", format!("a tile holds two devices, not {}", members.len())));
         }
+        let device_error = |d: usize, key: &str, message: String| source.entry_error("device", d, &sizes.device[d].name, key, message);
         let (first_index, first) = members[0];
-        let dkey = |d: usize, field: &str| format!("device[{d}].{field}");
         let polarity = match first.model.as_str() {
             "nfet_g5v0d10v5" => Polarity::N,
             "pfet_g5v0d10v5" => Polarity::P,
-            other => return Err(fail(dkey(first_index, "model"), format!("unknown device '{other}'"))),
+            other => return Err(device_error(first_index, "model", format!("unknown device '{other}'"))),
         };
         let length_nm = to_grid(first.l_um)
             .filter(|l| *l >= MIN_LENGTH_NM)
-            .ok_or_else(|| fail(dkey(first_index, "l_um"), format!("{} um is not a length of 0.5 um or more on the 5 nm grid", first.l_um)))?;
+            .ok_or_else(|| device_error(first_index, "l_um", format!("{} um is not a length of 0.5 um or more on the 5 nm grid", first.l_um)))?;
         for (d, device) in &members {
             if device.model != first.model || device.l_um != first.l_um {
-                return Err(fail(dkey(*d, "l_um"), "matched devices differ in model or length".into()));
+                return Err(device_error(*d, "l_um", "matched devices differ in model or length".into()));
             }
             let drawn = device.fingers as f64 * sizes.finger_width_um;
             if (drawn - device.w_um).abs() > 1e-6 {
-                return Err(fail(dkey(*d, "w_um"), format!("{} um is not {} fingers of {} um", device.w_um, device.fingers, sizes.finger_width_um)));
+                return Err(device_error(*d, "w_um", format!("{} um is not {} fingers of {} um", device.w_um, device.fingers, sizes.finger_width_um)));
             }
         }
         let fingers: Vec<u32> = members.iter().map(|(_, d)| d.fingers).collect();
@@ -253,21 +229,21 @@ pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
             "pair" => GroupKind::Pair,
             "mirror" => {
                 if fingers[1] % fingers[0] != 0 {
-                    return Err(fail(key("devices"), format!("fingers {fingers:?} are not a 1:k mirror")));
+                    return Err(tile_error("devices", format!("fingers {fingers:?} are not a 1:k mirror")));
                 }
                 GroupKind::Mirror { ratio: fingers[1] / fingers[0] }
             }
-            other => return Err(fail(key("kind"), format!("unknown kind '{other}'"))),
+            other => return Err(tile_error("kind", format!("unknown kind '{other}'"))),
         };
         let (last_index, _) = members[1];
         if kind == GroupKind::Pair && fingers[0] != fingers[1] {
-            return Err(fail(dkey(last_index, "fingers"), format!("pair sides of {} and {} fingers", fingers[0], fingers[1])));
+            return Err(device_error(last_index, "fingers", format!("pair sides of {} and {} fingers", fingers[0], fingers[1])));
         }
-        placement::check_fingers(kind, fingers[0]).map_err(|m| fail(dkey(first_index, "fingers"), m))?;
+        placement::check_fingers(kind, fingers[0]).map_err(|m| device_error(first_index, "fingers", m))?;
         tiles.push(Tile { name: tile.name.clone(), kind, polarity, length_nm, finger_width_nm, fingers });
     }
     if tiles.is_empty() {
-        return Err(fail("tile".into(), "no tile is given".into()));
+        return Err(source.error(None, "key 'tile'", "no tile is given"));
     }
     Ok(tiles)
 }

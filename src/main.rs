@@ -5,14 +5,110 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use kudzu_sizer::{prediction, sizer, sweep, tables, tiles};
+use kudzu_sizer::{plot, prediction, publish, sizer, sweep, tables, tiles};
 
-const USAGE: &str = "usage:
-  kudzu-sizer size DESIGN.toml LIMITS.toml TABLEDIR OUTDIR
-  kudzu-sizer tiles SIZES.toml OUTDIR
-  kudzu-sizer check-prediction BUILDDIR
-  kudzu-sizer tables OUTDIR [--small] [--jobs N] [--deck FILE]
-  kudzu-sizer plot TABLEDIR OUTDIR";
+// ----------------------------------------------------------------------------
+// Help
+// ----------------------------------------------------------------------------
+
+const USAGE: &str = "usage: kudzu-sizer COMMAND ARGUMENTS
+
+commands:
+  size              size the buffer from its design file, limits and tables
+  tiles             draw the matched tiles of a sizing database
+  tables            sweep the gm/ID tables with ngspice
+  plot              draw the design charts of the typical tables
+  check-prediction  compare the sizer's predictions with ngspice
+  help COMMAND      the arguments of one command
+
+  kudzu-sizer --version";
+
+struct Command {
+    name: &'static str,
+    help: &'static str,
+}
+
+const COMMANDS: [Command; 5] = [
+    Command {
+        name: "size",
+        help: "usage: kudzu-sizer size DESIGN.toml LIMITS.toml TABLEDIR OUTDIR
+
+Sizes the class-AB buffer for every corner of LIMITS.toml from the gm/ID
+tables in TABLEDIR and writes sizes.toml, predicted.toml, dac_buffer.spice,
+sizing_report.txt and model_points.csv to OUTDIR. A failed run leaves the
+previous outputs in OUTDIR as they were.
+
+  DESIGN.toml   design file (topology, load, finger width, margins, L grid)
+  LIMITS.toml   locked limits file of kit sky130 and kind analog
+  TABLEDIR      folder of the 18 tables written by `kudzu-sizer tables`
+  OUTDIR        output folder, made when missing",
+    },
+    Command {
+        name: "tiles",
+        help: "usage: kudzu-sizer tiles SIZES.toml OUTDIR
+
+Draws every matched tile of the sizing database and writes its GDS, LEF,
+netlist and placement report to OUTDIR, then prints each tile's area.
+
+  SIZES.toml    sizing database written by `kudzu-sizer size`
+  OUTDIR        output folder, made when missing",
+    },
+    Command {
+        name: "tables",
+        help: "usage: kudzu-sizer tables OUTDIR [--small] [--jobs N] [--deck FILE]
+
+Sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 with ngspice at tt, ss and ff and
+at -40, 27 and 125 C, one ngspice process for each of the 18 tables. The
+tables are written to OUTDIR.partial, which is renamed to OUTDIR only when
+every table is complete. An existing OUTDIR is replaced only when it holds
+nothing but tables. PDK_ROOT must hold sky130A.
+
+  OUTDIR        output folder
+  --small       the two typical tables on a small grid, for the unit tests
+  --jobs N      ngspice processes at once (default: the number of cores)
+  --deck FILE   sweep deck (default: benches/table_sweep.sp)",
+    },
+    Command {
+        name: "plot",
+        help: "usage: kudzu-sizer plot TABLEDIR OUTDIR
+
+Draws ID/W, gm/gds and transit frequency against gm/ID for both devices
+from the typical tables, six SVG charts in all. OUTDIR is written whole or
+left as it was.
+
+  TABLEDIR      folder of tables written by `kudzu-sizer tables`
+  OUTDIR        output folder for the charts",
+    },
+    Command {
+        name: "check-prediction",
+        help: "usage: kudzu-sizer check-prediction BUILDDIR
+
+Simulates the buffer netlist of BUILDDIR with ngspice at tt, 3.3 V, 27 C and
+compares input gm, open-loop gain and UGB with predicted.toml. Prints
+'outside' and fails for a figure more than 20% from ngspice.
+
+  BUILDDIR      folder written by `kudzu-sizer size`",
+    },
+];
+
+fn help_of(name: &str) -> Option<&'static str> {
+    COMMANDS.iter().find(|c| c.name == name).map(|c| c.help)
+}
+
+fn asks_for_help(word: &str) -> bool {
+    matches!(word, "--help" | "-h" | "help")
+}
+
+// Positional arguments of a command; a word that looks like an option is refused
+fn positional<'a>(command: &str, args: &'a [String], count: usize) -> Result<&'a [String], String> {
+    if let Some(option) = args.iter().find(|a| a.starts_with('-')) {
+        return Err(format!("{command}: unknown option '{option}'\n\n{}", help_of(command).unwrap()));
+    }
+    if args.len() != count {
+        return Err(format!("{command}: {count} arguments expected, {} given\n\n{}", args.len(), help_of(command).unwrap()));
+    }
+    Ok(args)
+}
 
 // ----------------------------------------------------------------------------
 // Commands
@@ -31,26 +127,27 @@ fn tables_command(args: &[String]) -> Result<(), String> {
     let mut jobs = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
     let mut deck = PathBuf::from("benches/table_sweep.sp");
     let mut rest = args.iter();
+    let usage = help_of("tables").unwrap();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
             "--small" => small = true,
             "--jobs" => {
-                let value = rest.next().ok_or("--jobs needs a count")?;
-                jobs = value.parse().map_err(|_| format!("--jobs {value} is not a count"))?;
+                let value = rest.next().ok_or("tables: --jobs needs a count")?;
+                jobs = value.parse().ok().filter(|n| *n > 0).ok_or_else(|| format!("tables: --jobs {value} is not a count"))?;
             }
-            "--deck" => deck = PathBuf::from(rest.next().ok_or("--deck needs a file")?),
+            "--deck" => deck = PathBuf::from(rest.next().ok_or("tables: --deck needs a file")?),
             other if out.is_none() && !other.starts_with('-') => out = Some(PathBuf::from(other)),
-            other => return Err(format!("tables: unknown argument '{other}'\n{USAGE}")),
+            other => return Err(format!("tables: unknown argument '{other}'\n\n{usage}")),
         }
     }
-    let out = out.ok_or_else(|| USAGE.to_string())?;
+    let out = out.ok_or_else(|| format!("tables: no OUTDIR given\n\n{usage}"))?;
     let (grid, list, what) = if small {
         (tables::Grid::small(), sweep::typical_jobs(), "--small ")
     } else {
         (tables::Grid::full(), sweep::every_job(), "")
     };
     let generator = format!("by `kudzu-sizer tables {what}OUTDIR` from {}", deck.display());
-    sweep::run(&list, &grid, &deck, &out, jobs, &generator)?;
+    publish::folder(&out, &[".tbl"], |staging| sweep::run(&list, &grid, &deck, staging, jobs, &generator))?;
     println!("{} tables in {}", list.len(), out.display());
     Ok(())
 }
@@ -66,17 +163,59 @@ fn check_prediction(folder: &str) -> Result<(), String> {
     }
 }
 
+fn dispatch(command: &str, args: &[String]) -> Result<(), String> {
+    match command {
+        "size" => {
+            let a = positional(command, args, 4)?;
+            let report = sizer::run(Path::new(&a[0]), Path::new(&a[1]), Path::new(&a[2]), Path::new(&a[3]))?;
+            print!("{report}");
+            Ok(())
+        }
+        "tiles" => {
+            let a = positional(command, args, 2)?;
+            tiles_command(&a[0], &a[1])
+        }
+        "check-prediction" => {
+            let a = positional(command, args, 1)?;
+            check_prediction(&a[0])
+        }
+        "tables" => tables_command(args),
+        "plot" => {
+            let a = positional(command, args, 2)?;
+            let count = plot::write(Path::new(&a[0]), Path::new(&a[1]))?;
+            println!("{count} charts in {}", a[1]);
+            Ok(())
+        }
+        other => Err(format!("unknown command '{other}'\n\n{USAGE}")),
+    }
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
-    let result = match args.first().map(String::as_str) {
-        Some("size") if args.len() == 5 => {
-            sizer::run(Path::new(&args[1]), Path::new(&args[2]), Path::new(&args[3]), Path::new(&args[4])).map(|report| print!("{report}"))
+    let result = match args.as_slice() {
+        [] => Err(USAGE.to_string()),
+        [only] if asks_for_help(only) => {
+            println!("{USAGE}");
+            Ok(())
         }
-        Some("tiles") if args.len() == 3 => tiles_command(&args[1], &args[2]),
-        Some("check-prediction") if args.len() == 2 => check_prediction(&args[1]),
-        Some("tables") => tables_command(&args[1..]),
-        Some("plot") if args.len() == 3 => kudzu_sizer::plot::write(Path::new(&args[1]), Path::new(&args[2])),
-        _ => Err(USAGE.to_string()),
+        [only] if only == "--version" || only == "-V" => {
+            println!("kudzu-sizer {}", env!("CARGO_PKG_VERSION"));
+            Ok(())
+        }
+        [first, second] if asks_for_help(first) => match help_of(second) {
+            Some(help) => {
+                println!("{help}");
+                Ok(())
+            }
+            None => Err(format!("no command '{second}'\n\n{USAGE}")),
+        },
+        [command, rest @ ..] => match help_of(command) {
+            Some(help) if rest.iter().any(|a| asks_for_help(a)) => {
+                println!("{help}");
+                Ok(())
+            }
+            _ => dispatch(command, rest),
+        },
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -8,6 +8,8 @@ use std::path::Path;
 use crate::buffer::{self, Figures, Knobs, Sizing};
 use crate::design::Design;
 use crate::model::{Env, Kit, Point};
+use crate::publish;
+use crate::sky130;
 use crate::spec::Limits;
 use crate::tables::{self, TableSet, Worst};
 
@@ -136,19 +138,31 @@ pub fn evaluate(sizing: Sizing, kit: &Kit, all: &[Point], req: &Requirements) ->
         misses.push(format!("open_loop_gain: {:.1} dB at {}, below {:.1} dB with margin", worst.gain_db.1, worst.gain_db.0, req.gain_db));
     }
     if worst.ugb_hz.1 < req.ugb_hz {
-        misses.push(format!("unity_gain_bandwidth: {:.2} MHz at {}, below {:.2} MHz with margin", worst.ugb_hz.1 / 1e6, worst.ugb_hz.0, req.ugb_hz / 1e6));
+        misses.push(format!("unity_gain_bandwidth: {} at {}, below {} with margin", engineering(worst.ugb_hz.1, "Hz"), worst.ugb_hz.0, engineering(req.ugb_hz, "Hz")));
     }
     if worst.pm_deg.1 < req.pm_deg {
         misses.push(format!("phase_margin: {:.1} deg at {}, below {:.1} deg", worst.pm_deg.1, worst.pm_deg.0, req.pm_deg));
     }
     if worst.supply_a.1 > req.supply_a {
-        misses.push(format!("quiescent_current: {:.1} uA at {}, above {:.1} uA with margin", worst.supply_a.1 * 1e6, worst.supply_a.0, req.supply_a * 1e6));
+        misses.push(format!("quiescent_current: {} at {}, above {} with margin", engineering(worst.supply_a.1, "A"), worst.supply_a.0, engineering(req.supply_a, "A")));
     }
     if worst.input_gm_tt < req.input_gm_s {
-        misses.push(format!("input gm: {:.1} uS at tt, below {:.1} uS", worst.input_gm_tt * 1e6, req.input_gm_s * 1e6));
+        misses.push(format!("input gm: {} at tt, below {}", engineering(worst.input_gm_tt, "S"), engineering(req.input_gm_s, "S")));
     }
     misses.extend(worst.window.iter().map(|w| format!("both-pairs window: {w}")));
     Ok(Evaluated { sizing, worst, misses })
+}
+
+// A value with the SI prefix that leaves one to three digits before the point
+pub fn engineering(value: f64, unit: &str) -> String {
+    const PREFIXES: [(f64, &str); 9] = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")];
+    if !value.is_finite() || value == 0.0 {
+        return format!("{value} {unit}");
+    }
+    let (scale, prefix) = PREFIXES.iter().copied().find(|(scale, _)| value.abs() >= *scale).unwrap_or(PREFIXES[8]);
+    let scaled = value / scale;
+    let decimals = if scaled.abs() >= 100.0 { 1 } else if scaled.abs() >= 10.0 { 2 } else { 3 };
+    format!("{scaled:.decimals$} {prefix}{unit}")
 }
 
 // ----------------------------------------------------------------------------
@@ -239,7 +253,11 @@ pub fn search(design: &Design, limits: &Limits, limits_file: &Path, kit: &Kit) -
         .copied()
         .ok_or_else(|| {
             let closest = evaluated.iter().min_by_key(|e| e.misses.len()).unwrap();
-            format!("no candidate meets every binding row; the closest of {tried} misses {}", closest.misses.join("; "))
+            format!(
+                "no candidate meets every binding row of {}; the closest of {tried} misses {}",
+                limits_file.display(),
+                closest.misses.join("; ")
+            )
         })?;
     let chosen = Evaluated { sizing: best.sizing.clone(), worst: best.worst.clone(), misses: Vec::new() };
     let predicted = buffer::predict(&chosen.sizing, &tt_env)?;
@@ -294,15 +312,14 @@ pub fn model_points(s: &Sizing, kit: &Kit, all: &[Point]) -> Result<String, Stri
 // Command
 // ----------------------------------------------------------------------------
 
-// Nothing is written until every output is in hand, and the old outputs are
-// removed first, so a failed run leaves none behind.
+pub const OUTPUTS: [&str; 5] = ["sizes.toml", "predicted.toml", "dac_buffer.spice", "sizing_report.txt", "model_points.csv"];
+pub const KIND: &str = "analog";
+
+// Every output is built in memory and written beside its old copy before any
+// is renamed into place, so a failed run leaves the previous outputs as they were.
 pub fn run(design_file: &Path, limits_file: &Path, tables_dir: &Path, out: &Path) -> Result<String, String> {
-    let names = ["sizes.toml", "predicted.toml", "dac_buffer.spice", "sizing_report.txt", "model_points.csv"];
-    for name in names {
-        let _ = std::fs::remove_file(out.join(name));
-    }
     let design = Design::load(design_file).map_err(|e| e.to_string())?;
-    let limits = Limits::load(limits_file)?;
+    let limits = Limits::load_served(limits_file, sky130::KIT, KIND)?;
     let nfet = TableSet::load(tables_dir, "nfet_g5v0d10v5").map_err(|e| e.to_string())?;
     let pfet = TableSet::load(tables_dir, "pfet_g5v0d10v5").map_err(|e| e.to_string())?;
     let kit = Kit { nfet: &nfet, pfet: &pfet };
@@ -315,10 +332,21 @@ pub fn run(design_file: &Path, limits_file: &Path, tables_dir: &Path, out: &Path
         report(&outcome),
         model_points(&outcome.chosen.sizing, &kit, &points(&limits))?,
     ];
-    std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
-    for (name, text) in names.iter().zip(&texts) {
-        let path = out.join(name);
-        std::fs::write(&path, text).map_err(|e| format!("{}: {e}", path.display()))?;
-    }
+    let files: Vec<(String, &str)> = OUTPUTS.iter().map(|n| n.to_string()).zip(texts.iter().map(String::as_str)).collect();
+    publish::files(out, &files)?;
     Ok(texts[3].clone())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::engineering;
+
+    #[test]
+    fn engineering_keeps_small_and_large_values() {
+        assert_eq!(engineering(13.31e6, "Hz"), "13.31 MHz");
+        assert_eq!(engineering(3.45, "Hz"), "3.450 Hz");
+        assert_eq!(engineering(180e-6, "A"), "180.0 uA");
+        assert_eq!(engineering(999.9e-9, "S"), "999.9 nS");
+        assert_eq!(engineering(0.0, "Hz"), "0 Hz");
+    }
 }

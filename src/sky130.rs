@@ -2,6 +2,9 @@
 // sky130.rs        SKY130 layers and thick-oxide drawing rules
 // ----------------------------------------------------------------------------
 
+// kit name of the limits files this project serves
+pub const KIT: &str = "sky130";
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
     Nwell,

@@ -5,6 +5,8 @@
 use serde::Deserialize;
 use std::path::Path;
 
+use crate::inputs::{InputError, Source};
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Corner {
@@ -50,15 +52,33 @@ pub struct Limits {
 
 impl Limits {
     pub fn load(path: &Path) -> Result<Limits, String> {
-        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
-        let limits: Limits = toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e.message()))?;
-        for row in &limits.spec {
+        let source = Source::read(path)?;
+        Ok(Limits::from_source(&source)?)
+    }
+
+    fn from_source(source: &Source) -> Result<Limits, InputError> {
+        let limits: Limits = source.parse()?;
+        for (index, row) in limits.spec.iter().enumerate() {
             if row.min.is_none() && row.max.is_none() {
-                return Err(format!("{}: row {} has no limit", path.display(), row.name));
+                let line = source.line_of("spec", Some(index), "name");
+                return Err(source.error(line, format!("spec '{}'", row.name), "the row has no limit"));
             }
         }
         if limits.corner.is_empty() {
-            return Err(format!("{}: no corner", path.display()));
+            return Err(source.error(None, "key 'corner'", "no corner"));
+        }
+        Ok(limits)
+    }
+
+    // A limits file of a kit and kind that the caller serves
+    pub fn load_served(path: &Path, kit: &str, kind: &str) -> Result<Limits, String> {
+        let source = Source::read(path)?;
+        let limits = Limits::from_source(&source)?;
+        if limits.kit != kit {
+            return Err(source.key_error("", "kit", format!("kit '{}' is not served; only '{kit}' is", limits.kit)).into());
+        }
+        if limits.kind != kind {
+            return Err(source.key_error("", "kind", format!("kind '{}' is not served; only '{kind}' is", limits.kind)).into());
         }
         Ok(limits)
     }

@@ -11,25 +11,42 @@ device list.
 
 ## 1 Set-up
 
-Two commands build and test the project from a clean clone.
+Two commands build and test the project from a clean clone. Both need `PDK_ROOT`
+naming the folder that holds `sky130A`, and `make` stops with a message when it is
+unset or holds no kit.
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds the sizer, sweeps the gm/ID tables, sizes the buffer and writes its netlist and every tile's GDS, LEF, netlist and placement report under `build/` |
-| `make test` | runs `cargo test`, `make check-prediction`, then `signoff run signoff/dac_buffer.toml` whole |
+| `make` | builds the sizer, sweeps the gm/ID tables (1,980 ngspice sweeps in 18 processes, 69 s on 8 cores and 187 s on 2 in the runs of `doc/reports/tables.md`), sizes the buffer and writes its netlist and every tile's GDS, LEF, netlist and placement report under `build/` |
+| `make test` | runs `cargo test`, `make check-prediction`, then `signoff run signoff/dac_buffer.toml` whole (946 s on 8 cores in the CI run of commit 27c84c9) |
 
-`.ci/run` installs what is missing, keeps cargo's files in `.cargo-home`, calls
+The other targets are listed below.
+
+| Target | What it does |
+| --- | --- |
+| `make check-prediction` | compares the sizer's predictions with ngspice (section 3) |
+| `make charts` | redraws the design charts and copies them to `doc/charts/` |
+| `make clean` | removes `build/` and `target/` |
+
+`JOBS=N` limits the ngspice processes of the table sweep (default: the number of
+cores). `.ci/run` installs what is missing, keeps cargo's files in `.cargo-home`, calls
 `make test`, prints each stage's time and prints `signoff/pending`.
+
+The sweep writes the tables to `build/tables.partial` and renames the folder only when
+all 18 are complete, so an interrupted sweep leaves nothing that `make` trusts. `plot`
+writes all six charts or none, and a failed `size` leaves its previous outputs as they
+were. `kudzu-sizer help COMMAND` gives each command's arguments.
 
 ## 2 Tools
 
-The project needs these tools on the PATH. `PDK_ROOT` must hold `sky130A`.
+The project needs the tools below on the PATH. `PDK_ROOT` must hold `sky130A`.
 
 | Tool | Use |
 | --- | --- |
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and the specification tables |
-| Rust and cargo | the sizer and array compiler |
-| ngspice, Magic, netgen, KLayout | run by `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and the specification tables; it is installed on the design machines and is not part of this repository |
+| rustc 1.85 or newer (edition 2024) and cargo | the sizer and array compiler; built here with 1.95 |
+| ngspice | the table sweep of `make` and the prediction check, and the benches under `signoff` |
+| Magic, netgen, KLayout | run by `signoff` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which lists what is not met or not
