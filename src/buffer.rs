@@ -480,11 +480,24 @@ pub struct Figures {
 
 // Small-signal figures at one output level, with the supply current
 pub fn figures(s: &Sizing, env: &Env, level: f64) -> Result<Figures, String> {
-    use Polarity::{N, P};
-    let vdd = env.point.vdd;
+    let mut one = figures_at(s, env, &[level])?;
+    Ok(one.remove(0))
+}
+
+// Figures at several output levels of one point. The bias, the quiescent
+// current and the both-pairs window do not depend on the level, so they are
+// solved once, and an error comes out as it would level by level.
+pub fn figures_at(s: &Sizing, env: &Env, levels: &[f64]) -> Result<Vec<Figures>, String> {
     let b = bias(s, env)?;
     let q = quiescent(s, env, &b)?;
-    let inp = input(s, env, &b, level)?;
+    let mut both_pairs = None;
+    levels.iter().map(|&level| level_figures(s, env, &b, &q, level, &mut both_pairs)).collect()
+}
+
+fn level_figures(s: &Sizing, env: &Env, b: &Bias, q: &Quiescent, level: f64, both_pairs: &mut Option<(f64, f64, f64)>) -> Result<Figures, String> {
+    use Polarity::{N, P};
+    let vdd = env.point.vdd;
+    let inp = input(s, env, b, level)?;
     let top = s.top_units() as f64 * b.unit;
 
     // output stage at the level, currents from the class-AB split
@@ -498,7 +511,7 @@ pub fn figures(s: &Sizing, env: &Env, level: f64) -> Result<Figures, String> {
     let ls = s.knobs.l_source;
     let lc = s.knobs.l_cascode;
     let bottom_current = top + (s.knobs.tail_units as f64 * b.unit - inp.current_n) / 2.0;
-    let (vsd_top, vds_bottom) = source_drops(s, env, &b, top, vsg_out, vgs_out)?;
+    let (vsd_top, vds_bottom) = source_drops(s, env, b, top, vsg_out, vgs_out)?;
     let (_, src) = env.at_current(P, ls, s.width("mp2"), top, vsd_top, 0.0)?;
     let (_, inj) = env.at_current(P, ls, s.width("mpi2"), (inp.current_n / 2.0).max(1e-9), vsd_top, 0.0)?;
     let (_, casp) = env.at_current(P, lc, s.width("mpc2"), top, vsg_out - vsd_top, vsd_top)?;
@@ -554,7 +567,10 @@ pub fn figures(s: &Sizing, env: &Env, level: f64) -> Result<Figures, String> {
         gm_in: inp.gm,
         quiescent_a: q.current,
         supply_a: supply,
-        window: window(s, env, &b)?,
+        window: match *both_pairs {
+            Some(found) => found,
+            None => *both_pairs.insert(window(s, env, b)?),
+        },
     })
 }
 

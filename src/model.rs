@@ -76,24 +76,22 @@ impl<'a> Env<'a> {
     pub fn small(&self, polarity: Polarity, length: f64, width: f64, vgs: f64, vds: f64, vsb: f64) -> Result<Small, TableError> {
         let (vds, vsb) = Self::clamp(vds, vsb);
         let t = self.table(polarity);
-        let get = |q| t.value(q, length, vsb, vds, vgs.clamp(0.0, 3.6));
-        Ok(Small {
-            id: get(Quantity::Id)? * width,
-            gm: get(Quantity::Gm)? * width,
-            gds: get(Quantity::Gds)? * width,
-            gmb: get(Quantity::Gmb)? * width,
-            cgg: get(Quantity::Cgg)? * width,
-            vdsat: get(Quantity::Vdsat)?,
-        })
+        let quantities = [Quantity::Id, Quantity::Gm, Quantity::Gds, Quantity::Gmb, Quantity::Cgg, Quantity::Vdsat];
+        let [id, gm, gds, gmb, cgg, vdsat] = t.values(quantities, length, vsb, vds, vgs.clamp(0.0, 3.6))?;
+        Ok(Small { id: id * width, gm: gm * width, gds: gds * width, gmb: gmb * width, cgg: cgg * width, vdsat })
     }
 
     // VGS that carries the current, by bisection on the rising ID(VGS)
+    //
+    // The bisection runs on the table's slice at this length, VSB and VDS. It
+    // keeps all 50 halvings rather than stopping at a tolerance, because the
+    // last halvings set the final bits of VGS, and the sizing outputs must
+    // stay byte for byte those of earlier runs.
     pub fn vgs_for(&self, polarity: Polarity, length: f64, width: f64, current: f64, vds: f64, vsb: f64) -> Result<f64, String> {
         let (vds, vsb) = Self::clamp(vds, vsb);
-        let t = self.table(polarity);
-        let id = |vgs: f64| t.value(Quantity::Id, length, vsb, vds, vgs).map(|v| v * width).map_err(|e| e.to_string());
-        let (mut low, mut high) = (0.0, 3.6);
-        if id(high)? < current {
+        let slice = self.table(polarity).slice(Quantity::Id, length, vsb, vds).map_err(|e| e.to_string())?;
+        let (low, high) = (0.0, 3.6);
+        if slice.at(high).map_err(|e| e.to_string())? * width < current {
             return Err(format!(
                 "{:?} L = {length} um W = {width} um cannot carry {:.3} uA at VDS = {vds:.2} V, VSB = {vsb:.2} V ({})",
                 polarity,
@@ -101,11 +99,7 @@ impl<'a> Env<'a> {
                 self.point.label()
             ));
         }
-        for _ in 0..50 {
-            let middle = 0.5 * (low + high);
-            if id(middle)? < current { low = middle } else { high = middle }
-        }
-        Ok(0.5 * (low + high))
+        Ok(slice.bisect(width, current, low, high, 50))
     }
 
     pub fn at_current(&self, polarity: Polarity, length: f64, width: f64, current: f64, vds: f64, vsb: f64) -> Result<(f64, Small), String> {
@@ -155,6 +149,7 @@ pub fn resistor_length(w: f64, ohms: f64) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::path::Path;
 
     #[test]
     fn resistor_length_inverts_the_value() {
@@ -180,5 +175,76 @@ mod tests {
         assert_eq!(at("tt", 125), nominal);
         // 0.69 by 50 um gave 157.7 kohm in ngspice at tt, 25 C
         assert!((nominal - 157.7e3).abs() / 157.7e3 < 0.01, "{nominal}");
+    }
+
+    // ------------------------------------------------------------------------
+    // VGS search against the bisection on Table::value it replaced
+    // ------------------------------------------------------------------------
+
+    fn small_set(device: &str) -> TableSet {
+        let path = Path::new("tests/cases/tables").join(format!("{device}_tt_27.tbl"));
+        TableSet { tables: vec![Table::load(&path).unwrap()] }
+    }
+
+    fn plain_vgs_for(env: &Env, polarity: Polarity, length: f64, width: f64, current: f64, vds: f64, vsb: f64) -> Result<f64, String> {
+        let (vds, vsb) = Env::clamp(vds, vsb);
+        let t = env.table(polarity);
+        let id = |vgs: f64| t.value(Quantity::Id, length, vsb, vds, vgs).map(|v| v * width).map_err(|e| e.to_string());
+        let (mut low, mut high) = (0.0, 3.6);
+        if id(high)? < current {
+            return Err(format!(
+                "{:?} L = {length} um W = {width} um cannot carry {:.3} uA at VDS = {vds:.2} V, VSB = {vsb:.2} V ({})",
+                polarity,
+                current * 1e6,
+                env.point.label()
+            ));
+        }
+        for _ in 0..50 {
+            let middle = 0.5 * (low + high);
+            if id(middle)? < current { low = middle } else { high = middle }
+        }
+        Ok(0.5 * (low + high))
+    }
+
+    #[test]
+    fn vgs_search_matches_the_plain_bisection() {
+        let (nfet, pfet) = (small_set("nfet_g5v0d10v5"), small_set("pfet_g5v0d10v5"));
+        let kit = Kit { nfet: &nfet, pfet: &pfet };
+        let env = Env::new(&kit, Point { process: "tt".into(), temp: 27, vdd: 3.3 }).unwrap();
+        let slices = [
+            (Polarity::N, 0.65, 1.6, 0.0),
+            (Polarity::N, 2.0, 1.65, 2.2),
+            (Polarity::N, 1.2, 0.04, 0.7),
+            (Polarity::P, 0.5, 1.7, 0.0),
+            (Polarity::P, 1.5, 0.8, 2.4),
+            (Polarity::P, 2.0, 1.0, 2.0),
+        ];
+        for (polarity, length, vds, vsb) in slices {
+            for current in [5e-9, 1e-6, 4e-6, 37.5e-6, 150e-6] {
+                let width = 24.0;
+                let want = plain_vgs_for(&env, polarity, length, width, current, vds, vsb).unwrap();
+                let got = env.vgs_for(polarity, length, width, current, vds, vsb).unwrap();
+                assert!(got.to_bits() == want.to_bits(), "{polarity:?} L {length} VDS {vds} VSB {vsb} {current:e} A: {got} against {want}");
+            }
+        }
+    }
+
+    #[test]
+    fn vgs_search_fails_as_before() {
+        let (nfet, pfet) = (small_set("nfet_g5v0d10v5"), small_set("pfet_g5v0d10v5"));
+        let kit = Kit { nfet: &nfet, pfet: &pfet };
+        let env = Env::new(&kit, Point { process: "tt".into(), temp: 27, vdd: 3.3 }).unwrap();
+
+        // more current than the device carries at the top of the VGS axis
+        let err = env.vgs_for(Polarity::N, 2.0, 6.0, 0.1, 1.6, 0.0).unwrap_err();
+        assert_eq!(err, plain_vgs_for(&env, Polarity::N, 2.0, 6.0, 0.1, 1.6, 0.0).unwrap_err());
+        assert!(err.contains("cannot carry 100000.000 uA"), "{err}");
+
+        // a length off the grid, short and long
+        for length in [0.3, 2.5] {
+            let err = env.vgs_for(Polarity::P, length, 6.0, 1e-6, 1.6, 0.0).unwrap_err();
+            assert_eq!(err, plain_vgs_for(&env, Polarity::P, length, 6.0, 1e-6, 1.6, 0.0).unwrap_err());
+            assert!(err.contains(&format!("L = {length} um is outside")), "{err}");
+        }
     }
 }

@@ -4,8 +4,10 @@
 
 use std::fmt::Write;
 use std::path::Path;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::thread;
 
-use crate::buffer::{self, Figures, Knobs, Sizing};
+use crate::buffer::{self, Knobs, Sizing};
 use crate::design::Design;
 use crate::model::{Env, Kit, Point};
 use crate::spec::Limits;
@@ -101,8 +103,8 @@ pub fn evaluate(sizing: Sizing, kit: &Kit, all: &[Point], req: &Requirements) ->
     let mut input_gm_tt = 0.0;
     for point in all {
         let env = Env::new(kit, point.clone())?;
-        for level in levels(point.vdd) {
-            let f: Figures = buffer::figures(&sizing, &env, level)?;
+        let at_levels = levels(point.vdd);
+        for (level, f) in at_levels.into_iter().zip(buffer::figures_at(&sizing, &env, &at_levels)?) {
             let at = format!("{}, output {level:.2} V", point.label());
             gain.push((at.clone(), f.gain_db));
             ugb.push((at.clone(), f.ugb_hz));
@@ -178,12 +180,43 @@ impl buffer::Slowest for SlowPoints<'_> {
         let mut least = f64::MAX;
         for point in &self.points {
             let env = Env::new(self.kit, point.clone())?;
-            for level in levels(point.vdd) {
-                least = least.min(buffer::figures(s, &env, level)?.ugb_hz);
+            for f in buffer::figures_at(s, &env, &levels(point.vdd))? {
+                least = least.min(f.ugb_hz);
             }
         }
         Ok(least)
     }
+}
+
+// Candidates are handed out one at a time to every core, and the results are
+// put back in candidate order, so the choice is that of a serial run.
+fn spread<T: Sync, R: Send>(items: &[T], work: impl Fn(&T) -> R + Sync) -> Vec<R> {
+    let workers = thread::available_parallelism().map_or(1, |n| n.get()).min(items.len()).max(1);
+    let next = AtomicUsize::new(0);
+    let mut slots: Vec<Option<R>> = items.iter().map(|_| None).collect();
+    thread::scope(|scope| {
+        let handles: Vec<_> = (0..workers)
+            .map(|_| {
+                scope.spawn(|| {
+                    let mut done = Vec::new();
+                    loop {
+                        let index = next.fetch_add(1, Ordering::Relaxed);
+                        if index >= items.len() {
+                            break done;
+                        }
+                        done.push((index, work(&items[index])));
+                    }
+                })
+            })
+            .collect();
+        for handle in handles {
+            let done = handle.join().unwrap_or_else(|panic| std::panic::resume_unwind(panic));
+            for (index, result) in done {
+                slots[index] = Some(result);
+            }
+        }
+    });
+    slots.into_iter().map(|slot| slot.expect("every candidate is evaluated")).collect()
 }
 
 pub struct Outcome {
@@ -208,19 +241,16 @@ pub fn search(design: &Design, limits: &Limits, limits_file: &Path, kit: &Kit) -
     let slow_points: Vec<Point> = all.iter().filter(|p| p.process != "ff" && p.temp >= 27).cloned().collect();
     let slowest = SlowPoints { kit, points: slow_points };
 
-    let mut tried = 0;
+    let all_knobs = candidates(design);
+    let tried = all_knobs.len();
+    let results = spread(&all_knobs, |knobs| {
+        let sizing = buffer::build(knobs, design, &tt_env, &slowest, req.ugb_hz)?;
+        evaluate(sizing, kit, &all, &req)
+    });
     let mut evaluated = Vec::new();
     let mut failures = Vec::new();
-    for knobs in candidates(design) {
-        tried += 1;
-        let sizing = match buffer::build(&knobs, design, &tt_env, &slowest, req.ugb_hz) {
-            Ok(s) => s,
-            Err(e) => {
-                failures.push(e);
-                continue;
-            }
-        };
-        match evaluate(sizing, kit, &all, &req) {
+    for result in results {
+        match result {
             Ok(e) => evaluated.push(e),
             Err(e) => failures.push(e),
         }
