@@ -108,7 +108,8 @@ fn a_folder_of_other_files_is_never_replaced() {
 }
 
 fn outputs_after_failed_size(design: &str, limits: &str) -> (String, Vec<(String, String)>) {
-    let out = scratch(&format!("size_{}", Path::new(design).file_stem().unwrap().to_string_lossy()));
+    let stem = |path: &str| Path::new(path).file_stem().unwrap().to_string_lossy().to_string();
+    let out = scratch(&format!("size_{}_{}", stem(design), stem(limits)));
     let names = ["sizes.toml", "predicted.toml", "dac_buffer.spice", "sizing_report.txt", "model_points.csv", "tiles.stamp"];
     for name in names {
         std::fs::write(out.join(name), format!("previous {name}\n")).unwrap();
