@@ -10,7 +10,7 @@
 * Follower and load
 * ----------------------------------------------------------------------------
 
-* The load returns to the input, which ends the sweep at VDD/2.
+* The load returns to the input, so it carries only offset/10 kohm.
 vsup    vdd   0     {vdd}
 vin     inp   0     dc 0.3
 rload   out   inp   10k
@@ -24,16 +24,14 @@ xdut    inp   out   out  vdd  0  dac_buffer
 .control
 set num_threads=1
 
-let low  = 0.3
 let half = 0.5*@vsup[dc]
-let step = (half - low)/15
 
-* A lone op at VDD/2 landed on a false root in one mismatch sample, with the
-* output at 8 V. The sweep walks up from 0.3 V instead, and its 15 steps end
-* on VDD/2 at point 15.
-dc vin $&low $&half $&step
-let error = 1e3*(v(out) - v(inp))
-let offset_mv = error[15]
+* A lone op holds only while every node of the buffer has a DC path. A node
+* between a nulling resistor and its capacitor let it land on false roots.
+alter vin dc = $&half
+op
+
+let offset_mv = 1e3*(v(out) - v(inp))
 print offset_mv
 .endc
 

@@ -24,20 +24,16 @@ xdut    inp   out   out  vdd  0  dac_buffer
 .control
 set num_threads=1
 
-let low  = 0.3
+let half = 0.5*@vsup[dc]
 let high = @vsup[dc] - 0.3
-let step = (high - low)/30
+set levels = ( 0.3 $&half $&high )
 
-* A separate op at VDD - 0.3 V lands on a false root at some corners (tt at
-* 125 C and 3.3 V, ff at 27 C and 3.6 V), with amperes flowing back through a
-* kit resistor body whose voltage coefficient has turned its resistance
-* negative. The sweep walks up from 0.3 V instead. Its 30 steps put VDD/2 on
-* point 15 and VDD - 0.3 V on point 30.
-dc vin $&low $&high $&step
-let iq = -1e6*i(vsup)
-
-foreach point 0 15 30
-  let iq_ua = iq[$point]
+* A lone op holds only while every node of the buffer has a DC path. A node
+* between a nulling resistor and its capacitor let it land on false roots.
+foreach level $levels
+  alter vin dc = $level
+  op
+  let iq_ua = -1e6*i(vsup)
   print iq_ua
 end
 .endc

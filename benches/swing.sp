@@ -21,94 +21,235 @@ xdut    inp   out   out  vdd  0  dac_buffer
 * Edges of the unity-gain region
 * ----------------------------------------------------------------------------
 
+* Under ngbehavior=hs every DC sweep point gets its own operating point
+* search, so a point costs as much as an op. Only the points near each edge
+* are solved, on the grid of a full 2 mV sweep from 0 V. The gain at a grid
+* point is the central difference of its two neighbours, one-sided at a rail,
+* as deriv gives it on the full sweep, so the edges are those of the full
+* sweep. Distances below count grid steps in from the rail.
+
 .control
 set num_threads=1
 
 let supply = @vsup[dc]
 let limit  = 1e-3
-dc vin 0 $&supply 2m
-set sweep = $curplot
+let step   = 0.002
+let last   = floor(supply/step + 0.5)
+let start  = floor(0.5*last)
 
-let input   = v(inp)
-let output  = v(out)
-let current = abs(i(vsup))
-let last    = length(input) - 1
+setplot new
+set store = $curplot
+compose walk values 512 256 128 64 32 16 8 4 2 1 0
+let grid_in  = step*vector(last + 1)
+let grid_out = 0*vector(last + 1)
+let known    = 0*vector(last + 1)
+let edge     = 0*vector(2)
+let broken   = 0
+let lost     = 0
 
-* Under ngbehavior=hs every sweep point gets its own operating point search,
-* and now and then it lands on a branch where the kit's xhigh_po model turns
-* negative at some 100 V, with the output far outside the rails and amperes
-* drawn from the supply. Such a point is solved again as the mean of two
-* points a little either side, and one that stays there after four tries
-* leaves the figures unprinted.
-let broken = 0
-let k = 0
-while k le last
-  let tries = 0
-  while (output[k] lt -0.1) or (output[k] gt supply + 0.1) or (current[k] gt 0.01)
-    if tries ge 4
-      let broken = 1
-      break
-    end
-    let tries = tries + 1
-    let below = input[k] - 1e-4*tries
-    let above = input[k] + 1e-4*tries
-    set below = $&below
-    set above = $&above
-    alter vin dc = $below
-    op
-    set first = $curplot
-    alter vin dc = $above
-    op
-    set second = $curplot
-    setplot $sweep
-    let output[k]  = 0.5*({$first}.v(out) + {$second}.v(out))
-    let current[k] = abs({$first}.i(vsup)) + abs({$second}.i(vsup))
-  end
-  let k = k + 1
+* region at mid-supply
+let level = start*step
+alter vin dc = $&level
+tf v(out) vin
+set result = $curplot
+setplot $store
+let centre = abs({$result}.transfer_function - 1)
+destroy $result
+if centre gt limit
+  let lost = 1
 end
 
-let miss = abs(deriv(output) - 1)
+foreach side 0 1
+  if (broken eq 0) and (lost eq 0)
+    let rail = 0
+    let sign = 1
+    if $side eq 1
+      let rail = last
+      let sign = -1
+    end
+    let middle = abs(start - rail)
 
-* sweep point nearest mid-supply
-let start = 0
-let k = 1
-while k le last
-  if abs(input[k] - 0.5*supply) lt abs(input[start] - 0.5*supply)
-    let start = k
+    * coarse walk and bisection
+    * A gain dip between two probes of the walk is not seen.
+    let inner = middle
+    let outer = -1
+    let index = 0
+    let searching = 1
+    while searching
+      let target = -1
+      if outer lt 0
+        while (target lt 0) and (index lt length(walk))
+          if walk[index] lt inner
+            let target = walk[index]
+          end
+          let index = index + 1
+        end
+      else
+        if inner - outer gt 2
+          let target = floor(0.5*(inner + outer))
+        end
+      end
+
+      if target lt 0
+        let searching = 0
+      else
+        let level = (rail + sign*target)*step
+        alter vin dc = $&level
+        tf v(out) vin
+        set result = $curplot
+        setplot $store
+        let miss = abs({$result}.transfer_function - 1)
+        destroy $result
+        if miss gt limit
+          let outer = target
+        else
+          let inner = target
+        end
+      end
+    end
+
+    * walk on the grid
+    * The exact gain of a probe can differ from the grid difference next to
+    * the edge, so the walk heads inward (-1) to the last point inside where
+    * the first point tested is outside, and outward (1) otherwise.
+    let near = outer - 1
+    if near lt 0
+      let near = 0
+    end
+    let far = inner + 1
+    let cursor = inner
+    let heading = 0
+    let deciding = 1
+    while deciding
+      let nearest = cursor - 1
+      let farthest = cursor + 1
+      if cursor eq 0
+        let nearest = 0
+        let farthest = 2
+      end
+      if (heading eq 0) and (near lt nearest)
+        let nearest = near
+      end
+      if (heading eq 0) and (far gt farthest)
+        let farthest = far
+      end
+
+      * unsolved points
+      let first = -1
+      let final = -1
+      let distance = nearest
+      while distance le farthest
+        if known[rail + sign*distance] eq 0
+          if first lt 0
+            let first = distance
+          end
+          let final = distance
+        end
+        let distance = distance + 1
+      end
+
+      * A one-point sweep gives scalars, which cannot be indexed, so every
+      * sweep takes at least two points.
+      if (first ge 0) and (first eq final)
+        if (heading lt 0) or (first eq 0)
+          let final = first + 1
+        else
+          let first = first - 1
+        end
+      end
+
+      * solve them, and reject false roots
+      if first ge 0
+        let from = rail + sign*first
+        let to   = rail + sign*final
+        if from gt to
+          let from = rail + sign*final
+          let to   = rail + sign*first
+        end
+        let lower = from*step
+        let upper = to*step
+        dc vin $&lower $&upper $&step
+        set result = $curplot
+        setplot $store
+        let count = length({$result}.v(out))
+        if count ne to - from + 1
+          let broken = 1
+        end
+        let j = 0
+        while (j lt count) and (broken eq 0)
+          let k = from + j
+          let grid_in[k]  = {$result}.v(inp)[j]
+          let grid_out[k] = {$result}.v(out)[j]
+          let known[k]    = 1
+          let current     = abs({$result}.i(vsup)[j])
+          if (grid_out[k] lt -0.1) or (grid_out[k] gt supply + 0.1) or (current gt 0.01)
+            let broken = 1
+          end
+          let j = j + 1
+        end
+        destroy $result
+      end
+
+      * gain error at the cursor
+      if broken ne 0
+        let deciding = 0
+      else
+        let k = rail + sign*cursor
+        if cursor eq 0
+          let slope = (-3*grid_out[k] + 4*grid_out[k+sign] - grid_out[k+2*sign])/(grid_in[k+2*sign] - grid_in[k])
+        else
+          let slope = (grid_out[k+1] - grid_out[k-1])/(grid_in[k+1] - grid_in[k-1])
+        end
+        let miss = abs(slope - 1)
+
+        if miss gt limit
+          let outside      = k
+          let outside_miss = miss
+          if heading gt 0
+            let deciding = 0
+          else
+            let heading = -1
+            let cursor  = cursor + 1
+            if cursor ge middle
+              let lost     = 1
+              let deciding = 0
+            end
+          end
+        else
+          let inside      = k
+          let inside_miss = miss
+          if heading lt 0
+            let deciding = 0
+          else
+            let heading = 1
+            if cursor eq 0
+              let outside  = -1
+              let deciding = 0
+            else
+              let cursor = cursor - 1
+            end
+          end
+        end
+      end
+    end
+
+    * interpolated edge
+    if (broken eq 0) and (lost eq 0)
+      if outside lt 0
+        let edge[$side] = grid_out[inside]
+      else
+        let t = (limit - inside_miss)/(outside_miss - inside_miss)
+        let edge[$side] = grid_out[inside] + t*(grid_out[outside] - grid_out[inside])
+      end
+    end
   end
-  let k = k + 1
 end
 
-* Walk out from mid-supply to the first point past the limit on each side,
-* so a wiggle nearer the rail never widens the region. The edge is
-* interpolated between that point and the last one inside, and a region that
-* reaches the end of the sweep ends at its last point. With no region at
-* mid-supply nothing is printed, and both rows fail on the missing figures.
-if (broken eq 0) and (miss[start] le limit)
-  let low = output[0]
-  let k = start - 1
-  while k ge 0
-    if miss[k] gt limit
-      let t   = (limit - miss[k+1])/(miss[k] - miss[k+1])
-      let low = output[k+1] + t*(output[k] - output[k+1])
-      break
-    end
-    let k = k - 1
-  end
-
-  let high = output[last]
-  let k = start + 1
-  while k le last
-    if miss[k] gt limit
-      let t    = (limit - miss[k-1])/(miss[k] - miss[k-1])
-      let high = output[k-1] + t*(output[k] - output[k-1])
-      break
-    end
-    let k = k + 1
-  end
-
-  let swing_low_v  = low
-  let swing_high_v = supply - high
+* A false root, a short sweep or no region at mid-supply prints nothing, and
+* both rows fail on the missing figures.
+if (broken eq 0) and (lost eq 0)
+  let swing_low_v  = edge[0]
+  let swing_high_v = supply - edge[1]
   print swing_low_v swing_high_v
 end
 .endc

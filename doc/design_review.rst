@@ -197,9 +197,10 @@ an ngspice run and is handled in the sizer or the netlist.
        same 157.7 kohm at -40, 25 and 125 C for a 0.69 by 50 um body), so the
        reference current of the Vgs/R generator falls with VGS over temperature and
        the plan's bias span does not hold in simulation.
-     - The sizer's model holds the resistor constant over temperature, as the
-       simulator does (``model::tests``).
-     - covered
+     - The sizer sizes for the worse of two resistor models, flat over temperature
+       as the simulator has it and with the kit's body coefficient
+       (``model::tests::kit_temperature_coefficient_meets_its_formula``).
+     - covered in the sizer; sign-off still simulates the resistors flat
    * - N-2
      - The node between a Miller capacitor and its nulling resistor has no DC path.
        With zero junction areas, ngspice's operating point at several of the 27
@@ -211,8 +212,9 @@ an ngspice run and is handled in the sizer or the netlist.
        nulling resistor, where the kit's voltage coefficient makes its resistance
        negative, so the supply and offset benches walk a DC sweep up from 0.3 V
        and the swing bench solves such a point again between its neighbours.
-     - open at its root: the benches work round it, and a compensation without a
-       resistor node free of DC is not built
+     - closed: the cascoded Miller compensation has no nulling resistor and no
+       clamp diode, every supply and offset figure of the schematic run comes
+       from a lone operating point, and the swing bench no longer solves points again
    * - N-3
      - The start-up sense device on the reference node left the start-up device on at
        ff, 125 C, 3.6 V, where the reference VGS is only 0.62 V; the mirror gate was
@@ -225,3 +227,115 @@ an ngspice run and is handled in the sizer or the netlist.
        single finger (offset sigma 5.77 mV over 40 samples).
      - The netlist writer sets ``mult`` equal to ``m``.
      - covered; the offset stretch row is reported with its figure
+
+4 Review of the compensation change
+===================================
+
+The plan's third review (DR-13 to DR-16) followed the change to cascoded Miller
+compensation. Table 4 gives each finding's status in this repository.
+
+.. list-table:: Table 4. Review of the compensation change
+   :header-rows: 1
+   :widths: 6 34 34 14
+
+   * - ID
+     - Fix carried
+     - Test or run
+     - Status
+   * - DR-13
+     - Output devices and their class-AB loop devices share one length chosen from
+       the grid (1 um in the sizing report's run); every branch is solved at each
+       output level from the tables, under both resistor models, 10% under the row.
+     - ``make check-prediction`` compares the predicted and simulated current at
+       ff, -40 C, 3.6 V, output VDD - 0.3 V (169.7 against 169.3 uA); the
+       schematic's worst current is 169.3 uA. The resistor temperature study on the
+       schematic is not in this repository yet.
+     - covered, but for the resistor study
+   * - DR-14
+     - The sizer models the loop gain of the network, so gain margin follows from
+       gm_c, C_x and the capacitors. The PMOS-side capacitor is set from the
+       rejection at 10 kHz with the device coupling beside it read back.
+     - Loop and PSRR benches at 27 points on the schematic (least gain margin
+       5.5 dB, least PSRR 64.3 dB). The extracted wiring capacitance is not
+       measured, as the buffer has no layout yet.
+     - open until extraction
+   * - DR-15
+     - Each output device's loop devices are sized for a loop VGS sigma under 2 mV
+       (1.89 mV for both loops, the lower stack and output devices weighted by the
+       upper devices' body factor), the sizer's margin covers 3 sigma of that on
+       the output current, and the project's configuration adds a current row over
+       40 mismatch samples at tt and ff.
+     - ``quiescent_current_mismatch``: greatest 197.9 uA at ff. A fixed-seed run of
+       both loops alone at their operating currents gave 1.99 mV (PMOS) and
+       1.89 mV (NMOS) over 200 samples. The common ratio array of each output
+       device is not drawn yet.
+     - covered on the schematic; the tile is open
+   * - DR-16
+     - The sizer takes the phase margin as the least over every 0 dB crossing of the
+       network's loop gain.
+     - half_compensation on the phase-margin row; the model's margin at ff, -40 C,
+       3.0 V against ngspice (``tests/ugb_worst.rs``).
+     - covered
+
+5 Findings of the second sizing
+===============================
+
+The sizing with cascoded Miller compensation found five more cases, N-5 to N-9, in
+Table 5. Each was seen in an ngspice run.
+
+.. list-table:: Table 5. Findings of the second sizing
+   :header-rows: 1
+   :widths: 6 34 34 14
+
+   * - ID
+     - Failing case
+     - Fix
+     - Status
+   * - N-5
+     - A linear blend of the table's current across VSB and VGS grid points is far
+       off in weak inversion: 8.44 uA where ngspice gives 4.54 uA for the NMOS
+       input pair (L = 2 um, VSB 0.64 V), so the model's UGB at VDD/2 ran 9% low.
+     - The current is interpolated in its logarithm and the conductances as shares
+       of it, and across VSB each neighbour is read at the same overdrive.
+     - covered (``tables::tests::weak_inversion_follows_the_exponential_between_grid_points``;
+       model against ngspice in the sizing report)
+   * - N-6
+     - The table's cgg and cgd are ngspice's intrinsic values without overlap, and
+       the model without overlap and junctions put the phase margin at VDD/2 some
+       15 deg above ngspice.
+     - Overlap from the kit's cgdo and cgdl, junctions from an operating point at
+       zero bias, the input gates' capacitance put back on OUT in the loop gain,
+       and 3 deg asked beyond the row for what remains (2.4 to 4.0 deg).
+     - covered (``tests/ugb_worst.rs``)
+   * - N-7
+     - With output devices at 1 um the phase margin at VDD/2 on the fast corners is
+       set by the output pole (gm of both idle output devices over the 20 pF load)
+       against a UGB 3.2 times that of the slowest corner. The first plan's tail
+       (gm_in 120 uS) and output current (45 uA) left 50 deg or less in the model
+       at 180 uA of supply.
+     - A smaller tail (gm_in 110 uS at tt) with smaller capacitors, an output
+       current of 51 uA at tt, 27 C, 3.3 V, a floating current source narrower than the
+       class-AB devices, and each finger's junction at its share of the shared
+       diffusion.
+     - covered: least margin 56.6 deg on the schematic, 1.6 deg above the row
+   * - N-8
+     - The class-AB loops' sigma from Pelgrom coefficients alone (1.87 and
+       1.85 mV for the first cascoded sizing) fell short of a fixed-seed run of the
+       loops (2.12 and 2.11 mV over 1000 samples): the upper stack device and the
+       class-AB device have their bodies on the rail, so the threshold error of
+       the device below also moves their VGS.
+     - The sizer weights the lower devices by one plus the body factor gmb/gm of
+       the upper ones and sizes the loops to that figure.
+     - covered: 1.89 mV in the sizer against 1.99 and 1.89 mV simulated
+   * - N-9
+     - Over mismatch the supply current spreads by a sigma of about 10 uA at ff,
+       -40 C, 3.6 V, some four times what the loops alone give. The likely cause,
+       found by reasoning and not run apart, is that the bias mirrors are fed from
+       single reference fingers of 12 um2, whose error moves every mirrored branch
+       together, while the stack current enters the output current squared. The
+       sizer's margin covers the loops only.
+     - Not fixed. The mismatch row holds it (greatest 197.9 uA), with 2.1 uA to
+       spare.
+     - open: a larger reference and bias diode, and a model of that mismatch in the
+       sizer's margin, are not built
+

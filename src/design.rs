@@ -40,6 +40,9 @@ pub struct Margins {
     pub gain_db: f64,
     pub ugb_pct: f64,
     pub quiescent_pct: f64,
+    pub psrr_db: f64,
+    pub loop_sigma_mv: f64,
+    pub pm_deg: f64,
     pub phase_margin_deg: [f64; 2],
 }
 
@@ -47,6 +50,24 @@ pub struct Margins {
 #[serde(deny_unknown_fields)]
 pub struct Lengths {
     pub grid_um: Vec<f64>,
+}
+
+// Values the search walks for each knob of the buffer
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Search {
+    pub unit_ua: Vec<f64>,
+    pub tail_units: Vec<u32>,
+    pub cascode_units: Vec<u32>,
+    pub stack_units: Vec<u32>,
+    pub source_l_um: Vec<f64>,
+    pub cascode_l_um: Vec<f64>,
+    pub cascode_gm_id: Vec<f64>,
+    pub output_l_um: Vec<f64>,
+    pub output_scale: Vec<f64>,
+    pub floating_scale: Vec<f64>,
+    pub class_ab_share: Vec<f64>,
+    pub iq_aim_ua: Vec<f64>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -57,6 +78,7 @@ pub struct Design {
     pub load: Load,
     pub margins: Margins,
     pub lengths: Lengths,
+    pub search: Search,
 }
 
 impl Design {
@@ -83,6 +105,32 @@ impl Design {
         let grid = &design.lengths.grid_um;
         if grid.is_empty() || grid.iter().any(|l| to_grid(*l).filter(|nm| *nm >= MIN_LENGTH_NM).is_none()) {
             return Err(fail("lengths", "grid_um", "every length must be 0.5 um or more on the 5 nm grid".into()));
+        }
+        let on_grid = |values: &[f64]| values.iter().all(|l| grid.iter().any(|g| (g - l).abs() < 1e-9));
+        let s = &design.search;
+        for (key, values) in [("source_l_um", &s.source_l_um), ("cascode_l_um", &s.cascode_l_um), ("output_l_um", &s.output_l_um)] {
+            if values.is_empty() || !on_grid(values) {
+                return Err(fail("search", key, "every length must be one of lengths.grid_um".into()));
+            }
+        }
+        let lists: [(&str, Vec<f64>); 9] = [
+            ("unit_ua", s.unit_ua.clone()),
+            ("tail_units", s.tail_units.iter().map(|&x| x as f64).collect()),
+            ("cascode_units", s.cascode_units.iter().map(|&x| x as f64).collect()),
+            ("stack_units", s.stack_units.iter().map(|&x| x as f64).collect()),
+            ("cascode_gm_id", s.cascode_gm_id.clone()),
+            ("output_scale", s.output_scale.clone()),
+            ("floating_scale", s.floating_scale.clone()),
+            ("class_ab_share", s.class_ab_share.clone()),
+            ("iq_aim_ua", s.iq_aim_ua.clone()),
+        ];
+        for (key, values) in lists {
+            if values.is_empty() || values.iter().any(|v| !(*v > 0.0)) {
+                return Err(fail("search", key, "needs one or more positive values".into()));
+            }
+        }
+        if s.tail_units.iter().any(|t| t % 4 != 0) {
+            return Err(fail("search", "tail_units", "a tail is a multiple of four units, for the quarter-current injection diode".into()));
         }
         Ok(design)
     }
@@ -129,7 +177,6 @@ pub struct Sizes {
     pub device: Vec<SizedDevice>,
     pub resistor: Vec<SizedPassive>,
     pub capacitor: Vec<SizedPassive>,
-    pub diode: Vec<SizedPassive>,
     pub tile: Vec<SizedTile>,
 }
 

@@ -3,12 +3,13 @@
 // ----------------------------------------------------------------------------
 
 pub mod array;
-pub mod buffer;
+pub mod dac_buffer;
 pub mod chart;
 pub mod design;
 pub mod geometry;
 pub mod inputs;
 pub mod model;
+pub mod network;
 pub mod own_rules;
 pub mod placement;
 pub mod plot;

@@ -84,8 +84,9 @@ left as it was.
         help: "usage: kudzu-sizer check-prediction BUILDDIR
 
 Simulates the buffer netlist of BUILDDIR with ngspice at tt, 3.3 V, 27 C and
-compares input gm, open-loop gain and UGB with predicted.toml. Prints
-'outside' and fails for a figure more than 20% from ngspice.
+compares input gm, open-loop gain and UGB with predicted.toml, and the supply
+current at ff, -40 C, 3.6 V with the output at VDD - 0.3 V. Prints 'outside'
+and fails for a figure more than 20% from ngspice (10% for the current).
 
   BUILDDIR      folder written by `kudzu-sizer size`",
     },
@@ -153,13 +154,17 @@ fn tables_command(args: &[String]) -> Result<(), String> {
 }
 
 fn check_prediction(folder: &str) -> Result<(), String> {
-    let decks = prediction::Decks { loop_deck: "benches/loop.sp".into(), op_deck: "checks/prediction_op.sp".into() };
+    let decks = prediction::Decks {
+        loop_deck: "benches/loop.sp".into(),
+        op_deck: "checks/prediction_op.sp".into(),
+        supply_deck: "benches/supply.sp".into(),
+    };
     let (table, all) = prediction::run(Path::new(folder), &decks)?;
     print!("{table}");
     if all {
         Ok(())
     } else {
-        Err("a prediction lies outside 20% of ngspice".into())
+        Err("a prediction lies outside its tolerance of ngspice".into())
     }
 }
 

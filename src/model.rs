@@ -3,38 +3,73 @@
 // ----------------------------------------------------------------------------
 
 use crate::design::Polarity;
+use crate::network::{Devices, Operating};
 use crate::tables::{Quantity, Table, TableError, TableSet};
 
 // ----------------------------------------------------------------------------
 // Corner of the model
 // ----------------------------------------------------------------------------
 
+// Spread of the resistors or capacitors at a corner, as the limits file names it
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Spread {
+    Low,
+    Typical,
+    High,
+}
+
+impl Spread {
+    pub fn parse(word: Option<&str>) -> Result<Spread, String> {
+        match word {
+            None | Some("typical") | Some("nom") => Ok(Spread::Typical),
+            Some("high") => Ok(Spread::High),
+            Some("low") => Ok(Spread::Low),
+            Some(other) => Err(format!("'{other}' is not low, typical or high")),
+        }
+    }
+
+    fn sign(self) -> f64 {
+        match self {
+            Spread::Low => -1.0,
+            Spread::Typical => 0.0,
+            Spread::High => 1.0,
+        }
+    }
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Point {
     pub process: String,
     pub temp: i32,
     pub vdd: f64,
+    pub res: Spread,
+    pub cap: Spread,
 }
 
 impl Point {
+    pub fn new(process: &str, temp: i32, vdd: f64) -> Point {
+        Point { process: process.into(), temp, vdd, res: Spread::Typical, cap: Spread::Typical }
+    }
+
     pub fn label(&self) -> String {
         format!("{} {} C {} V", self.process, self.temp, self.vdd)
     }
+}
 
-    // resistors and capacitors follow the process corner, as the limits file has them
-    fn spread(&self) -> f64 {
-        match self.process.as_str() {
-            "ss" => 1.0,
-            "ff" => -1.0,
-            _ => 0.0,
-        }
-    }
+// The kit gives res_xhigh_po a body temperature coefficient that ngspice 45
+// drops, so the sizer holds a design both ways.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ResistorModel {
+    Flat,
+    Kit,
 }
 
 pub struct Kit<'a> {
     pub nfet: &'a TableSet,
     pub pfet: &'a TableSet,
 }
+
+const VGS_TOLERANCE: f64 = 1e-7;
 
 // One device kind at one corner. Voltages are magnitudes referred to the source.
 pub struct Env<'a> {
@@ -75,23 +110,26 @@ impl<'a> Env<'a> {
 
     pub fn small(&self, polarity: Polarity, length: f64, width: f64, vgs: f64, vds: f64, vsb: f64) -> Result<Small, TableError> {
         let (vds, vsb) = Self::clamp(vds, vsb);
-        let t = self.table(polarity);
-        let quantities = [Quantity::Id, Quantity::Gm, Quantity::Gds, Quantity::Gmb, Quantity::Cgg, Quantity::Vdsat];
-        let [id, gm, gds, gmb, cgg, vdsat] = t.values(quantities, length, vsb, vds, vgs.clamp(0.0, 3.6))?;
-        Ok(Small { id: id * width, gm: gm * width, gds: gds * width, gmb: gmb * width, cgg: cgg * width, vdsat })
+        let all = self.table(polarity).all(length, vsb, vds, vgs.clamp(0.0, 3.6))?;
+        let get = |q: Quantity| all[q.index()];
+        Ok(Small {
+            id: get(Quantity::Id) * width,
+            gm: get(Quantity::Gm) * width,
+            gds: get(Quantity::Gds) * width,
+            gmb: get(Quantity::Gmb) * width,
+            cgg: get(Quantity::Cgg) * width,
+            vdsat: get(Quantity::Vdsat),
+        })
     }
 
-    // VGS that carries the current, by bisection on the rising ID(VGS)
-    //
-    // The bisection runs on the table's slice at this length, VSB and VDS. It
-    // keeps all 50 halvings rather than stopping at a tolerance, because the
-    // last halvings set the final bits of VGS, and the sizing outputs must
-    // stay byte for byte those of earlier runs.
+    // VGS that carries the current, by bisection on the rising ID(VGS) down
+    // to a tenth of a microvolt
     pub fn vgs_for(&self, polarity: Polarity, length: f64, width: f64, current: f64, vds: f64, vsb: f64) -> Result<f64, String> {
         let (vds, vsb) = Self::clamp(vds, vsb);
-        let slice = self.table(polarity).slice(Quantity::Id, length, vsb, vds).map_err(|e| e.to_string())?;
-        let (low, high) = (0.0, 3.6);
-        if slice.at(high).map_err(|e| e.to_string())? * width < current {
+        let t = self.table(polarity);
+        let id = |vgs: f64| t.value(Quantity::Id, length, vsb, vds, vgs).map(|v| v * width).map_err(|e| e.to_string());
+        let (mut low, mut high) = (0.0, 3.6);
+        if id(high)? < current {
             return Err(format!(
                 "{:?} L = {length} um W = {width} um cannot carry {:.3} uA at VDS = {vds:.2} V, VSB = {vsb:.2} V ({})",
                 polarity,
@@ -99,7 +137,11 @@ impl<'a> Env<'a> {
                 self.point.label()
             ));
         }
-        Ok(slice.bisect(width, current, low, high, 50))
+        while high - low > VGS_TOLERANCE {
+            let middle = 0.5 * (low + high);
+            if id(middle)? < current { low = middle } else { high = middle }
+        }
+        Ok(0.5 * (low + high))
     }
 
     pub fn at_current(&self, polarity: Polarity, length: f64, width: f64, current: f64, vds: f64, vsb: f64) -> Result<(f64, Small), String> {
@@ -113,7 +155,7 @@ impl<'a> Env<'a> {
     // ------------------------------------------------------------------------
 
     pub fn sheet(&self) -> f64 {
-        2000.0 + 300.0 * self.point.spread()
+        2000.0 + 300.0 * self.point.res.sign()
     }
 
     // res_xhigh_po body and heads. The kit's model card carries tc1 and tc2,
@@ -127,13 +169,76 @@ impl<'a> Env<'a> {
         body + 2.0 * head
     }
 
+    // body and heads with the kit's tc1 and tc2 about 25 C, when asked
+    pub fn resistance_with(&self, model: ResistorModel, w: f64, l: f64) -> f64 {
+        let flat = self.resistance(w, l);
+        match model {
+            ResistorModel::Flat => flat,
+            ResistorModel::Kit => {
+                let weff = w - 0.056 - 0.0672 * (0.69 - w).max(0.0);
+                let head = 2.0 * 188.2 / (weff + 1.41);
+                let dt = self.point.temp as f64 - 25.0;
+                let tc1 = -1.47e-3 - 5e-7 * self.sheet();
+                let body = (flat - head) * (1.0 + tc1 * dt + 2.7e-6 * dt * dt);
+                body + head * (1.0 - 4.3e-4 * dt - 1.3e-5 * dt * dt)
+            }
+        }
+    }
+
     pub fn capacitance(&self, w: f64, l: f64) -> f64 {
-        let per_area = match self.point.spread() {
-            s if s > 0.0 => 2.23e-15,
-            s if s < 0.0 => 1.78e-15,
-            _ => 2.0e-15,
+        let per_area = match self.point.cap {
+            Spread::High => 2.23e-15,
+            Spread::Low => 1.78e-15,
+            Spread::Typical => 2.0e-15,
         };
         per_area * w * l
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Devices of the network solver
+// ----------------------------------------------------------------------------
+
+// Junction capacitance of a finger's diffusion per um of width, read from an
+// ngspice operating point at zero bias with 2.4 um2 and 12.8 um of edge to a
+// 6 um finger (2.906 fF nfet, 3.34 fF pfet) and scaled to the netlist's share
+// of a strip. Reverse bias only lowers it, so the model errs towards a slower loop.
+pub fn junction_per_um(polarity: Polarity) -> f64 {
+    let per_strip = match polarity {
+        Polarity::N => 2.906e-15 / 6.0,
+        Polarity::P => 3.34e-15 / 6.0,
+    };
+    per_strip * crate::dac_buffer::DIFFUSION_SHARE
+}
+
+// Gate overlap capacitance to each diffusion per um of width: the kit's cgdo
+// and cgdl (nfet 0.2755 and 0.0449 fF/um, pfet 0.1942 and 0.0098 fF/um). The
+// table's cgg and cgd are ngspice's intrinsic values and hold no overlap.
+pub fn overlap_per_um(polarity: Polarity) -> f64 {
+    match polarity {
+        Polarity::N => 0.3204e-15,
+        Polarity::P => 0.2040e-15,
+    }
+}
+
+impl Devices for Env<'_> {
+    fn operating(&self, polarity: Polarity, length: f64, width: f64, vgs: f64, vds: f64, vsb: f64) -> Result<Operating, String> {
+        let all = self.table(polarity).all(length, vsb, vds, vgs).map_err(|e| e.to_string())?;
+        let get = |q: Quantity| all[q.index()] * width;
+        let cgg = get(Quantity::Cgg);
+        let cgd = get(Quantity::Cgd).max(0.0);
+        let junction = junction_per_um(polarity) * width;
+        let overlap = overlap_per_um(polarity) * width;
+        Ok(Operating {
+            id: get(Quantity::Id),
+            gm: get(Quantity::Gm),
+            gds: get(Quantity::Gds),
+            gmb: get(Quantity::Gmb),
+            cgs: (cgg - cgd).max(0.0) + overlap,
+            cgd: cgd + overlap,
+            cdb: junction,
+            csb: junction,
+        })
     }
 }
 
@@ -155,7 +260,7 @@ mod tests {
     fn resistor_length_inverts_the_value() {
         for (w, ohms) in [(0.35, 1e6), (0.69, 150e3), (5.73, 1500.0)] {
             let l = resistor_length(w, ohms);
-            let env_point = Point { process: "tt".into(), temp: 27, vdd: 3.3 };
+            let env_point = Point::new("tt", 27, 3.3);
             let value = resistance_at(&env_point, w, l);
             assert!((value - ohms).abs() / ohms < 0.01, "{w} {l} {value}");
         }
@@ -169,16 +274,31 @@ mod tests {
 
     #[test]
     fn resistor_corners_and_temperature() {
-        let at = |process: &str, temp: i32| resistance_at(&Point { process: process.into(), temp, vdd: 3.3 }, 0.69, 50.0);
-        let nominal = at("tt", 25);
-        assert!(at("ss", 25) > 1.14 * nominal && at("ff", 25) < 0.86 * nominal);
-        assert_eq!(at("tt", 125), nominal);
+        let at = |res: Spread, temp: i32| resistance_at(&Point { res, ..Point::new("tt", temp, 3.3) }, 0.69, 50.0);
+        let nominal = at(Spread::Typical, 25);
+        assert!(at(Spread::High, 25) > 1.14 * nominal && at(Spread::Low, 25) < 0.86 * nominal);
+        assert_eq!(at(Spread::Typical, 125), nominal);
         // 0.69 by 50 um gave 157.7 kohm in ngspice at tt, 25 C
         assert!((nominal - 157.7e3).abs() / 157.7e3 < 0.01, "{nominal}");
     }
 
+    #[test]
+    fn kit_temperature_coefficient_meets_its_formula() {
+        // tc1 = -1.47e-3 - 5e-7 * 2000 = -2.47e-3 /K and tc2 = 2.7e-6 /K2 about
+        // 25 C give the body 1.1720 at -40 C and 0.7800 at 125 C
+        let body = |temp: i32| {
+            let env_point = Point::new("tt", temp, 3.3);
+            let dummy = Table { device: String::new(), process: String::new(), temp: 0, width_um: 1.0, axes: Default::default(), data: Vec::new() };
+            let env = Env { point: env_point, n: &dummy, p: &dummy };
+            env.resistance_with(ResistorModel::Kit, 0.69, 500.0) / env.resistance_with(ResistorModel::Flat, 0.69, 500.0)
+        };
+        assert!((body(-40) - 1.1720).abs() < 0.001, "{}", body(-40));
+        assert!((body(125) - 0.7800).abs() < 0.001, "{}", body(125));
+        assert!((body(25) - 1.0).abs() < 1e-12);
+    }
+
     // ------------------------------------------------------------------------
-    // VGS search against the bisection on Table::value it replaced
+    // VGS search
     // ------------------------------------------------------------------------
 
     fn small_set(device: &str) -> TableSet {
@@ -186,64 +306,29 @@ mod tests {
         TableSet { tables: vec![Table::load(&path).unwrap()] }
     }
 
-    fn plain_vgs_for(env: &Env, polarity: Polarity, length: f64, width: f64, current: f64, vds: f64, vsb: f64) -> Result<f64, String> {
-        let (vds, vsb) = Env::clamp(vds, vsb);
-        let t = env.table(polarity);
-        let id = |vgs: f64| t.value(Quantity::Id, length, vsb, vds, vgs).map(|v| v * width).map_err(|e| e.to_string());
-        let (mut low, mut high) = (0.0, 3.6);
-        if id(high)? < current {
-            return Err(format!(
-                "{:?} L = {length} um W = {width} um cannot carry {:.3} uA at VDS = {vds:.2} V, VSB = {vsb:.2} V ({})",
-                polarity,
-                current * 1e6,
-                env.point.label()
-            ));
-        }
-        for _ in 0..50 {
-            let middle = 0.5 * (low + high);
-            if id(middle)? < current { low = middle } else { high = middle }
-        }
-        Ok(0.5 * (low + high))
-    }
-
     #[test]
-    fn vgs_search_matches_the_plain_bisection() {
+    fn vgs_search_carries_the_current() {
         let (nfet, pfet) = (small_set("nfet_g5v0d10v5"), small_set("pfet_g5v0d10v5"));
         let kit = Kit { nfet: &nfet, pfet: &pfet };
-        let env = Env::new(&kit, Point { process: "tt".into(), temp: 27, vdd: 3.3 }).unwrap();
-        let slices = [
-            (Polarity::N, 0.65, 1.6, 0.0),
-            (Polarity::N, 2.0, 1.65, 2.2),
-            (Polarity::N, 1.2, 0.04, 0.7),
-            (Polarity::P, 0.5, 1.7, 0.0),
-            (Polarity::P, 1.5, 0.8, 2.4),
-            (Polarity::P, 2.0, 1.0, 2.0),
-        ];
-        for (polarity, length, vds, vsb) in slices {
-            for current in [5e-9, 1e-6, 4e-6, 37.5e-6, 150e-6] {
-                let width = 24.0;
-                let want = plain_vgs_for(&env, polarity, length, width, current, vds, vsb).unwrap();
-                let got = env.vgs_for(polarity, length, width, current, vds, vsb).unwrap();
-                assert!(got.to_bits() == want.to_bits(), "{polarity:?} L {length} VDS {vds} VSB {vsb} {current:e} A: {got} against {want}");
+        let env = Env::new(&kit, Point::new("tt", 27, 3.3)).unwrap();
+        for (polarity, length, vds, vsb) in [(Polarity::N, 0.65, 1.6, 0.0), (Polarity::N, 2.0, 1.65, 2.2), (Polarity::P, 0.5, 1.7, 0.0), (Polarity::P, 2.0, 1.0, 2.0)] {
+            for current in [5e-9, 1e-6, 37.5e-6] {
+                let vgs = env.vgs_for(polarity, length, 24.0, current, vds, vsb).unwrap();
+                let carried = env.table(polarity).value(Quantity::Id, length, vsb, vds, vgs).unwrap() * 24.0;
+                assert!((carried / current - 1.0).abs() < 1e-4, "{polarity:?} L {length}: {carried:e} A for {current:e} A");
             }
         }
     }
 
     #[test]
-    fn vgs_search_fails_as_before() {
+    fn vgs_search_fails_past_the_table() {
         let (nfet, pfet) = (small_set("nfet_g5v0d10v5"), small_set("pfet_g5v0d10v5"));
         let kit = Kit { nfet: &nfet, pfet: &pfet };
-        let env = Env::new(&kit, Point { process: "tt".into(), temp: 27, vdd: 3.3 }).unwrap();
-
-        // more current than the device carries at the top of the VGS axis
+        let env = Env::new(&kit, Point::new("tt", 27, 3.3)).unwrap();
         let err = env.vgs_for(Polarity::N, 2.0, 6.0, 0.1, 1.6, 0.0).unwrap_err();
-        assert_eq!(err, plain_vgs_for(&env, Polarity::N, 2.0, 6.0, 0.1, 1.6, 0.0).unwrap_err());
         assert!(err.contains("cannot carry 100000.000 uA"), "{err}");
-
-        // a length off the grid, short and long
         for length in [0.3, 2.5] {
             let err = env.vgs_for(Polarity::P, length, 6.0, 1e-6, 1.6, 0.0).unwrap_err();
-            assert_eq!(err, plain_vgs_for(&env, Polarity::P, length, 6.0, 1e-6, 1.6, 0.0).unwrap_err());
             assert!(err.contains(&format!("L = {length} um is outside")), "{err}");
         }
     }

@@ -7,9 +7,9 @@ use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::thread;
 
-use crate::buffer::{self, Knobs, Sizing};
+use crate::dac_buffer::{self, Aims, Figures, Knobs, Sizing, State};
 use crate::design::Design;
-use crate::model::{Env, Kit, Point};
+use crate::model::{Env, Kit, Point, ResistorModel, Spread};
 use crate::publish;
 use crate::sky130;
 use crate::spec::Limits;
@@ -25,9 +25,11 @@ pub struct Requirements {
     pub ugb_hz: f64,
     pub pm_deg: f64,
     pub pm_aim: [f64; 2],
+    pub psrr_db: f64,
     pub supply_a: f64,
     pub input_gm_s: f64,
-    pub swing_v: f64,
+    pub loop_sigma_v: f64,
+    pub swing_gain_db: f64,
 }
 
 pub fn requirements(design: &Design, limits: &Limits, file: &Path) -> Result<Requirements, String> {
@@ -35,11 +37,14 @@ pub fn requirements(design: &Design, limits: &Limits, file: &Path) -> Result<Req
     Ok(Requirements {
         gain_db: limits.bound("open_loop_gain", file)? + m.gain_db,
         ugb_hz: limits.bound("unity_gain_bandwidth", file)? * (1.0 + m.ugb_pct / 100.0),
-        pm_deg: limits.bound("phase_margin", file)?,
+        pm_deg: limits.bound("phase_margin", file)? + m.pm_deg,
         pm_aim: m.phase_margin_deg,
+        psrr_db: limits.bound("psrr_10k", file)? + m.psrr_db,
         supply_a: limits.bound("quiescent_current", file)? * 1e-6 * (1.0 - m.quiescent_pct / 100.0),
         input_gm_s: m.input_gm_us * 1e-6,
-        swing_v: limits.bound("swing_low", file)?.min(limits.bound("swing_high", file)?),
+        loop_sigma_v: m.loop_sigma_mv * 1e-3,
+        // the follower's gain is within 0.1% of unity while the loop gain is 60 dB or more
+        swing_gain_db: 60.0 + m.gain_db,
     })
 }
 
@@ -47,28 +52,60 @@ pub fn requirements(design: &Design, limits: &Limits, file: &Path) -> Result<Req
 // Points and candidates
 // ----------------------------------------------------------------------------
 
-pub fn points(limits: &Limits) -> Vec<Point> {
+// Every corner of the limits file at every supply and temperature its binding
+// rows are held at
+pub fn points(limits: &Limits, file: &Path) -> Result<Vec<Point>, String> {
     let mut all = Vec::new();
-    for process in tables::PROCESSES {
-        for temp in tables::TEMPERATURES {
+    for corner in &limits.corner {
+        let spread = |word: &Option<String>, key: &str| Spread::parse(word.as_deref()).map_err(|e| format!("{}: corner {}, key '{key}': {e}", file.display(), corner.name));
+        let res = spread(&corner.res, "res")?;
+        let cap = spread(&corner.cap, "cap")?;
+        for temp in limits.temperatures() {
+            if temp.fract() != 0.0 {
+                return Err(format!("{}: {temp} C is not a whole temperature of the tables", file.display()));
+            }
             for vdd in limits.supplies() {
-                all.push(Point { process: process.into(), temp, vdd });
+                all.push(Point { process: corner.process.clone(), temp: temp as i32, vdd, res, cap });
             }
         }
     }
-    all
+    Ok(all)
 }
 
 pub fn candidates(design: &Design) -> Vec<Knobs> {
-    let grid = &design.lengths.grid_um;
-    let pick = |wanted: &[f64]| -> Vec<f64> { wanted.iter().copied().filter(|l| grid.iter().any(|g| (g - l).abs() < 1e-9)).collect() };
+    let s = &design.search;
     let mut all = Vec::new();
-    for unit_a in [1.5e-6, 2.0e-6] {
-        for tail_units in [8, 12] {
-            for stack_fingers in [2, 3, 4, 5] {
-                for l_source in pick(&[2.0, 4.0]) {
-                    for l_cascode in pick(&[0.5, 1.0, 2.0]) {
-                        all.push(Knobs { unit_a, tail_units, stack_fingers, l_source, l_cascode });
+    for &unit in &s.unit_ua {
+        for &tail_units in &s.tail_units {
+            for &top_units in &s.cascode_units {
+                for &stack_units in &s.stack_units {
+                    for &l_source in &s.source_l_um {
+                        for &l_cascode in &s.cascode_l_um {
+                            for &cascode_gm_id in &s.cascode_gm_id {
+                                for &l_output in &s.output_l_um {
+                                    for &output_scale in &s.output_scale {
+                                        for (&floating_scale, &class_ab_share) in s.floating_scale.iter().flat_map(|f| s.class_ab_share.iter().map(move |c| (f, c))) {
+                                            for &iq in &s.iq_aim_ua {
+                                                all.push(Knobs {
+                                                    unit_a: unit * 1e-6,
+                                                    tail_units,
+                                                    top_units,
+                                                    stack_units,
+                                                    l_source,
+                                                    l_cascode,
+                                                    l_output,
+                                                    output_scale,
+                                                    floating_scale,
+                                                    class_ab_share,
+                                                    cascode_gm_id,
+                                                    iq_aim: iq * 1e-6,
+                                                });
+                                            }
+                                        }
+                                    }
+                                }
+                            }
+                        }
                     }
                 }
             }
@@ -82,9 +119,12 @@ pub struct Worsts {
     pub gain_db: (String, f64),
     pub ugb_hz: (String, f64),
     pub pm_deg: (String, f64),
+    pub gm_db: (String, f64),
+    pub psrr_db: (String, f64),
     pub supply_a: (String, f64),
-    pub pm_fast: f64,
+    pub swing_gain_db: (String, f64),
     pub input_gm_tt: f64,
+    pub loop_sigma_v: f64,
     pub window: Vec<String>,
 }
 
@@ -92,35 +132,58 @@ pub struct Evaluated {
     pub sizing: Sizing,
     pub worst: Worsts,
     pub misses: Vec<String>,
+    // the model's figures at every point, level and resistor model
+    pub rows: Vec<(ResistorModel, Point, f64, Figures)>,
 }
 
-fn levels(vdd: f64) -> [f64; 3] {
-    [0.3, vdd / 2.0, vdd - 0.3]
+pub const MODELS: [ResistorModel; 2] = [ResistorModel::Flat, ResistorModel::Kit];
+
+fn model_name(model: ResistorModel) -> &'static str {
+    match model {
+        ResistorModel::Flat => "flat resistors",
+        ResistorModel::Kit => "kit resistor coefficient",
+    }
 }
 
-pub fn evaluate(sizing: Sizing, kit: &Kit, all: &[Point], req: &Requirements) -> Result<Evaluated, String> {
-    let (mut gain, mut ugb, mut pm, mut supply) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
+// Worst current with the loop mismatch at 3 sigma on the output stage
+fn supply_with_mismatch(f: &Figures, sigma: f64) -> f64 {
+    f.supply_a + f.iq_a * (f.output_gm_id * 3.0 * sigma).exp_m1()
+}
+
+pub fn evaluate(sizing: Sizing, kit: &Kit, all: &[Point], typical: &Point, req: &Requirements) -> Result<Evaluated, String> {
+    let (mut gain, mut ugb, mut pm, mut gm, mut psrr, mut supply) = (Vec::new(), Vec::new(), Vec::new(), Vec::new(), Vec::new(), Vec::new());
+    let mut swing = Vec::new();
     let mut window = Vec::new();
-    let mut pm_fast = f64::MAX;
-    let mut input_gm_tt = 0.0;
-    for point in all {
-        let env = Env::new(kit, point.clone())?;
-        let at_levels = levels(point.vdd);
-        for (level, f) in at_levels.into_iter().zip(buffer::figures_at(&sizing, &env, &at_levels)?) {
-            let at = format!("{}, output {level:.2} V", point.label());
-            gain.push((at.clone(), f.gain_db));
-            ugb.push((at.clone(), f.ugb_hz));
-            pm.push((at.clone(), f.pm_deg));
-            supply.push((at.clone(), f.supply_a));
-            if point.process == "ff" && point.temp == -40 {
-                pm_fast = pm_fast.min(f.pm_deg);
+    let mut rows = Vec::new();
+    let mut input_gm_tt = f64::MAX;
+    let (sigma_p, sigma_n) = dac_buffer::loop_sigmas(&sizing);
+    let sigma = sigma_p.max(sigma_n);
+    for model in MODELS {
+        let mut state = State::new();
+        for point in all {
+            let env = Env::new(kit, point.clone())?;
+            for (index, level) in dac_buffer::levels(point.vdd).into_iter().enumerate() {
+                let f = dac_buffer::figures(&sizing, &env, model, index, &mut state)?;
+                let at = format!("{}, output {level:.2} V, {}", point.label(), model_name(model));
+                gain.push((at.clone(), f.gain_db));
+                ugb.push((at.clone(), f.ugb_hz));
+                pm.push((at.clone(), f.pm_deg));
+                gm.push((at.clone(), f.gm_db));
+                psrr.push((at.clone(), f.psrr_10k_db));
+                supply.push((at.clone(), supply_with_mismatch(&f, sigma)));
+                if point == typical && index == 1 && model == ResistorModel::Flat {
+                    input_gm_tt = f.gm_in;
+                }
+                rows.push((model, point.clone(), level, f));
             }
-            if point.process == "tt" && point.temp == 27 && (point.vdd - 3.3).abs() < 1e-9 && level != point.vdd / 2.0 {
-                input_gm_tt = if input_gm_tt == 0.0 { f.gm_in } else { f64::min(input_gm_tt, f.gm_in) };
-            }
-            let (low, vref, high) = f.window;
-            if level == point.vdd / 2.0 && !(vref > low + 0.02 && vref < high - 0.02) {
-                window.push(format!("{}: switch at {vref:.3} V outside the both-pairs window {low:.3} to {high:.3} V", point.label()));
+            let (low_gain, high_gain) = dac_buffer::swing_gains(&sizing, &env, model, &mut state)?;
+            swing.push((format!("{}, output 0.15 V, {}", point.label(), model_name(model)), low_gain));
+            swing.push((format!("{}, output VDD - 0.15 V, {}", point.label(), model_name(model)), high_gain));
+            if model == ResistorModel::Flat {
+                let (low, vref, high) = dac_buffer::window(&sizing, &env)?;
+                if !(vref > low + 0.02 && vref < high - 0.02) {
+                    window.push(format!("{}: switch at {vref:.3} V outside the both-pairs window {low:.3} to {high:.3} V", point.label()));
+                }
             }
         }
     }
@@ -129,9 +192,12 @@ pub fn evaluate(sizing: Sizing, kit: &Kit, all: &[Point], req: &Requirements) ->
         gain_db: pick(&gain, Worst::Least)?,
         ugb_hz: pick(&ugb, Worst::Least)?,
         pm_deg: pick(&pm, Worst::Least)?,
+        gm_db: pick(&gm, Worst::Least)?,
+        psrr_db: pick(&psrr, Worst::Least)?,
         supply_a: pick(&supply, Worst::Greatest)?,
-        pm_fast,
+        swing_gain_db: pick(&swing, Worst::Least)?,
         input_gm_tt,
+        loop_sigma_v: sigma,
         window,
     };
 
@@ -143,16 +209,30 @@ pub fn evaluate(sizing: Sizing, kit: &Kit, all: &[Point], req: &Requirements) ->
         misses.push(format!("unity_gain_bandwidth: {} at {}, below {} with margin", engineering(worst.ugb_hz.1, "Hz"), worst.ugb_hz.0, engineering(req.ugb_hz, "Hz")));
     }
     if worst.pm_deg.1 < req.pm_deg {
-        misses.push(format!("phase_margin: {:.1} deg at {}, below {:.1} deg", worst.pm_deg.1, worst.pm_deg.0, req.pm_deg));
+        misses.push(format!("phase_margin: {:.1} deg at {}, below {:.1} deg with margin", worst.pm_deg.1, worst.pm_deg.0, req.pm_deg));
+    }
+    if worst.psrr_db.1 < req.psrr_db {
+        misses.push(format!("psrr_10k: {:.1} dB at {}, below {:.1} dB with margin", worst.psrr_db.1, worst.psrr_db.0, req.psrr_db));
     }
     if worst.supply_a.1 > req.supply_a {
-        misses.push(format!("quiescent_current: {} at {}, above {} with margin", engineering(worst.supply_a.1, "A"), worst.supply_a.0, engineering(req.supply_a, "A")));
+        misses.push(format!(
+            "quiescent_current: {} at {} with 3 sigma of loop mismatch, above {} with margin",
+            engineering(worst.supply_a.1, "A"),
+            worst.supply_a.0,
+            engineering(req.supply_a, "A")
+        ));
+    }
+    if worst.swing_gain_db.1 < req.swing_gain_db {
+        misses.push(format!("swing: loop gain {:.1} dB at {}, below {:.1} dB with margin", worst.swing_gain_db.1, worst.swing_gain_db.0, req.swing_gain_db));
     }
     if worst.input_gm_tt < req.input_gm_s {
-        misses.push(format!("input gm: {} at tt, below {}", engineering(worst.input_gm_tt, "S"), engineering(req.input_gm_s, "S")));
+        misses.push(format!("input gm: {} at {}, below {}", engineering(worst.input_gm_tt, "S"), typical.label(), engineering(req.input_gm_s, "S")));
+    }
+    if worst.loop_sigma_v > req.loop_sigma_v {
+        misses.push(format!("class-AB loop: VGS sigma {:.2} mV, above {:.2} mV", worst.loop_sigma_v * 1e3, req.loop_sigma_v * 1e3));
     }
     misses.extend(worst.window.iter().map(|w| format!("both-pairs window: {w}")));
-    Ok(Evaluated { sizing, worst, misses })
+    Ok(Evaluated { sizing, worst, misses, rows })
 }
 
 // A value with the SI prefix that leaves one to three digits before the point
@@ -177,25 +257,17 @@ struct SlowPoints<'a> {
     points: Vec<Point>,
 }
 
-impl buffer::Slowest for SlowPoints<'_> {
-    fn gm(&self, s: &Sizing) -> Result<f64, String> {
-        let mut least = f64::MAX;
+impl dac_buffer::Slowest for SlowPoints<'_> {
+    fn least(&self, s: &Sizing) -> Result<dac_buffer::Slow, String> {
+        let mut least = dac_buffer::Slow { gm: f64::MAX, ugb_hz: f64::MAX, psrr_db: f64::MAX };
+        let mut state = State::new();
         for point in &self.points {
             let env = Env::new(self.kit, point.clone())?;
-            let b = buffer::bias(s, &env)?;
-            for level in levels(point.vdd) {
-                least = least.min(buffer::input(s, &env, &b, level)?.gm);
-            }
-        }
-        Ok(least)
-    }
-
-    fn ugb(&self, s: &Sizing) -> Result<f64, String> {
-        let mut least = f64::MAX;
-        for point in &self.points {
-            let env = Env::new(self.kit, point.clone())?;
-            for f in buffer::figures_at(s, &env, &levels(point.vdd))? {
-                least = least.min(f.ugb_hz);
+            for index in 0..3 {
+                let (l, gm_in, psrr) = dac_buffer::loop_at(s, &env, ResistorModel::Flat, index, &mut state)?;
+                least.gm = least.gm.min(gm_in);
+                least.ugb_hz = least.ugb_hz.min(l.ugb_hz);
+                least.psrr_db = least.psrr_db.min(psrr);
             }
         }
         Ok(least)
@@ -204,7 +276,7 @@ impl buffer::Slowest for SlowPoints<'_> {
 
 // Candidates are handed out one at a time to every core, and the results are
 // put back in candidate order, so the choice is that of a serial run.
-fn spread<T: Sync, R: Send>(items: &[T], work: impl Fn(&T) -> R + Sync) -> Vec<R> {
+pub fn spread<T: Sync, R: Send>(items: &[T], work: impl Fn(&T) -> R + Sync) -> Vec<R> {
     let workers = thread::available_parallelism().map_or(1, |n| n.get()).min(items.len()).max(1);
     let next = AtomicUsize::new(0);
     let mut slots: Vec<Option<R>> = items.iter().map(|_| None).collect();
@@ -233,33 +305,70 @@ fn spread<T: Sync, R: Send>(items: &[T], work: impl Fn(&T) -> R + Sync) -> Vec<R
     slots.into_iter().map(|slot| slot.expect("every candidate is evaluated")).collect()
 }
 
+#[derive(Clone, Debug)]
+pub struct Predicted {
+    pub input_gm_s: f64,
+    pub open_loop_gain_vv: f64,
+    pub ugb_hz: f64,
+    pub supply_a: f64,
+}
+
 pub struct Outcome {
     pub chosen: Evaluated,
-    pub predicted: buffer::Predicted,
+    pub table: String,
+    pub predicted: Predicted,
     pub tt: Point,
+    pub hot: (Point, usize),
     pub tried: usize,
     pub feasible: usize,
+    pub failures: Vec<String>,
+}
+
+fn typical_point(limits: &Limits, all: &[Point], file: &Path) -> Result<Point, String> {
+    let typical = limits.corner.iter().find(|c| c.process == "tt").ok_or_else(|| format!("{}: no tt corner", file.display()))?;
+    all.iter()
+        .find(|p| p.process == "tt" && p.temp as f64 == typical.temp && p.vdd == typical.vdd)
+        .cloned()
+        .ok_or_else(|| format!("{}: the tt corner is not among the points", file.display()))
+}
+
+// point and output level of the greatest supply current with flat resistors,
+// as sign-off simulates them
+fn hot_point(e: &Evaluated) -> Result<(Point, usize), String> {
+    let flat: Vec<(Point, usize, f64)> = e
+        .rows
+        .iter()
+        .filter(|(model, ..)| *model == ResistorModel::Flat)
+        .map(|(_, point, level, f)| {
+            let index = dac_buffer::levels(point.vdd).iter().position(|l| (l - level).abs() < 1e-9).unwrap_or(0);
+            (point.clone(), index, f.supply_a)
+        })
+        .collect();
+    let (point, index, _) = flat.iter().max_by(|a, b| a.2.total_cmp(&b.2)).ok_or("no point was evaluated")?;
+    Ok((point.clone(), *index))
+}
+
+pub fn predict(s: &Sizing, kit: &Kit, tt: &Point, hot: &(Point, usize)) -> Result<Predicted, String> {
+    let env = Env::new(kit, tt.clone())?;
+    let f = dac_buffer::figures(s, &env, ResistorModel::Flat, 1, &mut State::new())?;
+    let hot_env = Env::new(kit, hot.0.clone())?;
+    let h = dac_buffer::figures(s, &hot_env, ResistorModel::Flat, hot.1, &mut State::new())?;
+    Ok(Predicted { input_gm_s: f.gm_in, open_loop_gain_vv: 10f64.powf(f.gain_db / 20.0), ugb_hz: f.ugb_hz, supply_a: h.supply_a })
 }
 
 pub fn search(design: &Design, limits: &Limits, limits_file: &Path, kit: &Kit) -> Result<Outcome, String> {
     let req = requirements(design, limits, limits_file)?;
-    let all = points(limits);
-    let typical = limits
-        .corner
-        .iter()
-        .find(|c| c.process == "tt")
-        .ok_or_else(|| format!("{}: no tt corner", limits_file.display()))?;
-    let tt = Point { process: "tt".into(), temp: typical.temp.round() as i32, vdd: typical.vdd };
+    let all = points(limits, limits_file)?;
+    let tt = typical_point(limits, &all, limits_file)?;
     let tt_env = Env::new(kit, tt.clone())?;
-
-    let slow_points: Vec<Point> = all.iter().filter(|p| p.process != "ff" && p.temp >= 27).cloned().collect();
-    let slowest = SlowPoints { kit, points: slow_points };
+    let slowest = SlowPoints { kit, points: all.clone() };
+    let aims = Aims { ugb_hz: req.ugb_hz, psrr_db: req.psrr_db };
 
     let all_knobs = candidates(design);
     let tried = all_knobs.len();
     let results = spread(&all_knobs, |knobs| {
-        let sizing = buffer::build(knobs, design, &tt_env, &slowest, req.ugb_hz)?;
-        evaluate(sizing, kit, &all, &req)
+        let sizing = dac_buffer::build(knobs, design, &tt_env, &slowest, &aims)?;
+        evaluate(sizing, kit, &all, &tt, &req)
     });
     let mut evaluated = Vec::new();
     let mut failures = Vec::new();
@@ -273,13 +382,20 @@ pub fn search(design: &Design, limits: &Limits, limits_file: &Path, kit: &Kit) -
         return Err(format!("no candidate could be evaluated: {}", failures.first().cloned().unwrap_or_default()));
     }
 
+    let table = candidate_table(&evaluated);
+    if std::env::var_os("KUDZU_SIZER_TABLE").is_some() {
+        eprint!("{table}");
+    }
     let feasible: Vec<&Evaluated> = evaluated.iter().filter(|e| e.misses.is_empty()).collect();
     let count = feasible.len();
-    let settled = |e: &&Evaluated| e.worst.pm_fast <= req.pm_aim[1] && e.worst.pm_fast >= req.pm_aim[0];
+    let settled = |e: &&Evaluated| e.worst.pm_deg.1 <= req.pm_aim[1] && e.worst.pm_deg.1 >= req.pm_aim[0];
     let pool: Vec<&Evaluated> = if feasible.iter().any(settled) { feasible.iter().copied().filter(settled).collect() } else { feasible };
+    // Least current, and among candidates within 2% of it the widest phase margin
+    let least = pool.iter().map(|e| e.worst.supply_a.1).fold(f64::MAX, f64::min);
     let best = pool
         .iter()
-        .min_by(|a, b| a.worst.supply_a.1.total_cmp(&b.worst.supply_a.1))
+        .filter(|e| e.worst.supply_a.1 <= 1.02 * least)
+        .max_by(|a, b| a.worst.pm_deg.1.total_cmp(&b.worst.pm_deg.1))
         .copied()
         .ok_or_else(|| {
             let closest = evaluated.iter().min_by_key(|e| e.misses.len()).unwrap();
@@ -289,53 +405,156 @@ pub fn search(design: &Design, limits: &Limits, limits_file: &Path, kit: &Kit) -
                 closest.misses.join("; ")
             )
         })?;
-    let chosen = Evaluated { sizing: best.sizing.clone(), worst: best.worst.clone(), misses: Vec::new() };
-    let predicted = buffer::predict(&chosen.sizing, &tt_env)?;
-    Ok(Outcome { chosen, predicted, tt, tried, feasible: count })
+    let chosen = Evaluated { sizing: best.sizing.clone(), worst: best.worst.clone(), misses: Vec::new(), rows: best.rows.clone() };
+    let hot = hot_point(&chosen)?;
+    let predicted = predict(&chosen.sizing, kit, &tt, &hot)?;
+    Ok(Outcome { chosen, table, predicted, tt, hot, tried, feasible: count, failures })
+}
+
+// ----------------------------------------------------------------------------
+// Reports
+// ----------------------------------------------------------------------------
+
+// every evaluated candidate with its worst figures
+pub fn candidate_table(all: &[Evaluated]) -> String {
+    let mut text = String::new();
+    writeln!(text, "tail top stack Lc  gmid Lo  scale fs  ab  ccp_pF ccn_pF  gain   ugb_MHz pm    gm    psrr  supply_uA swing  misses").unwrap();
+    for e in all {
+        let k = &e.sizing.knobs;
+        let w = &e.worst;
+        let c = &e.sizing.capacitors;
+        writeln!(
+            text,
+            "{:4} {:3} {:5} {:3} {:4} {:3} {:5.2} {:3.1} {:3.1} {:6.3} {:6.3} {:6.1} {:7.2} {:5.1} {:5.1} {:5.1} {:9.1} {:5.1}  {}",
+            k.tail_units,
+            k.top_units,
+            k.stack_units,
+            k.l_cascode,
+            k.cascode_gm_id,
+            k.l_output,
+            k.output_scale,
+            k.floating_scale,
+            k.class_ab_share,
+            c[0].farads * 1e12,
+            c[1].farads * 1e12,
+            w.gain_db.1,
+            w.ugb_hz.1 / 1e6,
+            w.pm_deg.1,
+            w.gm_db.1,
+            w.psrr_db.1,
+            w.supply_a.1 * 1e6,
+            w.swing_gain_db.1,
+            e.misses.len()
+        )
+        .unwrap();
+    }
+    text
 }
 
 pub fn report(o: &Outcome) -> String {
     let w = &o.chosen.worst;
     let k = &o.chosen.sizing.knobs;
+    let (sigma_p, sigma_n) = dac_buffer::loop_sigmas(&o.chosen.sizing);
     let mut text = String::new();
     writeln!(text, "# Sizing report of dac_buffer, written by `kudzu-sizer size`").unwrap();
-    writeln!(text, "candidates {}, meeting every binding row {}", o.tried, o.feasible).unwrap();
+    writeln!(text, "candidates {}, meeting every binding row {}, failed to solve {}", o.tried, o.feasible, o.failures.len()).unwrap();
     writeln!(
         text,
-        "chosen: unit {:.1} uA, tail {} units, stack {} fingers, L source {} um, L cascode {} um",
+        "chosen: unit {:.1} uA, tail {} units, cascodes {} units, stack {} units, iq aim {:.0} uA, L source {} um, L cascode {} um, L output {} um",
         k.unit_a * 1e6,
         k.tail_units,
-        k.stack_fingers,
+        k.top_units,
+        k.stack_units,
+        k.iq_aim * 1e6,
         k.l_source,
-        k.l_cascode
+        k.l_cascode,
+        k.l_output
     )
     .unwrap();
-    writeln!(text, "worst predicted figures over 9 table corners, 3 supplies and 3 output levels:").unwrap();
-    writeln!(text, "  open_loop_gain      {:8.1} dB   at {}", w.gain_db.1, w.gain_db.0).unwrap();
-    writeln!(text, "  unity_gain_bandwidth{:8.2} MHz  at {}", w.ugb_hz.1 / 1e6, w.ugb_hz.0).unwrap();
-    writeln!(text, "  phase_margin        {:8.1} deg  at {}", w.pm_deg.1, w.pm_deg.0).unwrap();
-    writeln!(text, "  quiescent_current   {:8.1} uA   at {}", w.supply_a.1 * 1e6, w.supply_a.0).unwrap();
-    writeln!(text, "  phase margin at ff, -40 C, least {:.1} deg", w.pm_fast).unwrap();
-    writeln!(text, "  input gm at tt, 27 C, 3.3 V, least of the two pairs {:.1} uS", w.input_gm_tt * 1e6).unwrap();
+    for c in &o.chosen.sizing.capacitors {
+        writeln!(text, "  {} {:.3} pF", c.name, c.farads * 1e12).unwrap();
+    }
+    writeln!(text, "worst predicted figures over every point, output level and resistor model:").unwrap();
+    writeln!(text, "  open_loop_gain       {:8.1} dB   at {}", w.gain_db.1, w.gain_db.0).unwrap();
+    writeln!(text, "  unity_gain_bandwidth {:8.2} MHz  at {}", w.ugb_hz.1 / 1e6, w.ugb_hz.0).unwrap();
+    writeln!(text, "  phase_margin         {:8.1} deg  at {}", w.pm_deg.1, w.pm_deg.0).unwrap();
+    writeln!(text, "  gain_margin          {:8.1} dB   at {}", w.gm_db.1, w.gm_db.0).unwrap();
+    writeln!(text, "  psrr_10k             {:8.1} dB   at {}", w.psrr_db.1, w.psrr_db.0).unwrap();
+    writeln!(text, "  quiescent_current    {:8.1} uA   at {} (3 sigma loop mismatch)", w.supply_a.1 * 1e6, w.supply_a.0).unwrap();
+    writeln!(text, "  loop gain at 0.15 V from a rail {:8.1} dB at {}", w.swing_gain_db.1, w.swing_gain_db.0).unwrap();
+    writeln!(text, "  input gm at {}, VDD/2 {:.1} uS", o.tt.label(), w.input_gm_tt * 1e6).unwrap();
+    writeln!(text, "  class-AB loop VGS sigma {:.2} mV (PMOS), {:.2} mV (NMOS)", sigma_p * 1e3, sigma_n * 1e3).unwrap();
+    writeln!(text, "\nevery candidate, worst over all points, levels and resistor models:").unwrap();
+    text.push_str(&o.table);
     text
 }
 
-// the model's figures of the chosen sizing at every point and level
-pub fn model_points(s: &Sizing, kit: &Kit, all: &[Point]) -> Result<String, String> {
-    let mut text = String::from("process,temp,vdd,level,gain_db,ugb_hz,pm_deg,supply_ua,input_gm_us\n");
-    for point in all {
-        let env = Env::new(kit, point.clone())?;
-        for level in levels(point.vdd) {
-            let f = buffer::figures(s, &env, level)?;
-            writeln!(
-                text,
-                "{},{},{},{:.2},{:.2},{:.4e},{:.2},{:.2},{:.2}",
-                point.process, point.temp, point.vdd, level, f.gain_db, f.ugb_hz, f.pm_deg, f.supply_a * 1e6, f.gm_in * 1e6
-            )
-            .unwrap();
-        }
+fn spread_word(spread: Spread) -> &'static str {
+    match spread {
+        Spread::Low => "low",
+        Spread::Typical => "nom",
+        Spread::High => "high",
     }
-    Ok(text)
+}
+
+fn corner_toml(point: &Point) -> String {
+    format!(
+        "{{ process = \"{}\", res = \"{}\", cap = \"{}\", temp = {}, vdd = {} }}",
+        point.process,
+        spread_word(point.res),
+        spread_word(point.cap),
+        point.temp,
+        point.vdd
+    )
+}
+
+pub fn predicted_toml(p: &Predicted, tt: &Point, hot: &(Point, usize)) -> String {
+    format!(
+        "# Predictions of `kudzu-sizer size`: gm, gain and UGB with the output at VDD/2 at\n\
+         # the typical corner, and the supply current at the point and level of its\n\
+         # greatest value, load returned to the output\n\
+         input_gm_s        = {:.6e}\n\
+         open_loop_gain_vv = {:.6e}\n\
+         ugb_hz            = {:.6e}\n\
+         supply_a          = {:.6e}\n\
+         typical           = {}\n\
+         supply_corner     = {}\n\
+         supply_level      = {}\n",
+        p.input_gm_s,
+        p.open_loop_gain_vv,
+        p.ugb_hz,
+        p.supply_a,
+        corner_toml(tt),
+        corner_toml(&hot.0),
+        hot.1
+    )
+}
+
+// the model's figures of the chosen sizing at every point and level
+pub fn model_points(e: &Evaluated) -> String {
+    let mut text = String::from("resistors,process,temp,vdd,level,gain_db,ugb_hz,pm_deg,gm_db,psrr_10k_db,psrr_1m_db,supply_ua,iq_ua,input_gm_us\n");
+    for (model, point, level, f) in &e.rows {
+        writeln!(
+            text,
+            "{},{},{},{},{:.2},{:.2},{:.4e},{:.2},{:.2},{:.2},{:.2},{:.2},{:.2},{:.2}",
+            if *model == ResistorModel::Flat { "flat" } else { "kit" },
+            point.process,
+            point.temp,
+            point.vdd,
+            level,
+            f.gain_db,
+            f.ugb_hz,
+            f.pm_deg,
+            f.gm_db,
+            f.psrr_10k_db,
+            f.psrr_1m_db,
+            f.supply_a * 1e6,
+            f.iq_a * 1e6,
+            f.gm_in * 1e6
+        )
+        .unwrap();
+    }
+    text
 }
 
 // ----------------------------------------------------------------------------
@@ -356,11 +575,11 @@ pub fn run(design_file: &Path, limits_file: &Path, tables_dir: &Path, out: &Path
     let outcome = search(&design, &limits, limits_file, &kit)?;
 
     let texts = [
-        buffer::sizes_toml(&outcome.chosen.sizing),
-        buffer::predicted_toml(&outcome.predicted, &outcome.tt),
-        buffer::netlist(&outcome.chosen.sizing),
+        dac_buffer::sizes_toml(&outcome.chosen.sizing),
+        predicted_toml(&outcome.predicted, &outcome.tt, &outcome.hot),
+        dac_buffer::netlist(&outcome.chosen.sizing),
         report(&outcome),
-        model_points(&outcome.chosen.sizing, &kit, &points(&limits))?,
+        model_points(&outcome.chosen),
     ];
     let files: Vec<(String, &str)> = OUTPUTS.iter().map(|n| n.to_string()).zip(texts.iter().map(String::as_str)).collect();
     publish::files(out, &files)?;
@@ -369,7 +588,7 @@ pub fn run(design_file: &Path, limits_file: &Path, tables_dir: &Path, out: &Path
 
 #[cfg(test)]
 mod tests {
-    use super::engineering;
+    use super::*;
 
     #[test]
     fn engineering_keeps_small_and_large_values() {
@@ -378,5 +597,28 @@ mod tests {
         assert_eq!(engineering(180e-6, "A"), "180.0 uA");
         assert_eq!(engineering(999.9e-9, "S"), "999.9 nS");
         assert_eq!(engineering(0.0, "Hz"), "0 Hz");
+    }
+
+    #[test]
+    fn points_come_from_the_limits_file() {
+        let path = Path::new("signoff/dac_buffer.limits.toml");
+        let limits = Limits::load(path).unwrap();
+        let all = points(&limits, path).unwrap();
+        assert_eq!(all.len(), 27);
+        let ss = all.iter().find(|p| p.process == "ss").unwrap();
+        assert_eq!((ss.res, ss.cap), (Spread::High, Spread::High));
+        let ff = all.iter().find(|p| p.process == "ff").unwrap();
+        assert_eq!((ff.res, ff.cap), (Spread::Low, Spread::Low));
+        let tt = typical_point(&limits, &all, path).unwrap();
+        assert_eq!((tt.temp, tt.vdd, tt.res), (27, 3.3, Spread::Typical));
+    }
+
+    #[test]
+    fn mismatch_raises_the_current_by_the_output_share() {
+        let f = Figures { gain_db: 0.0, ugb_hz: 0.0, pm_deg: 0.0, gm_db: 0.0, psrr_10k_db: 0.0, psrr_1m_db: 0.0, gm_in: 0.0, supply_a: 100e-6, iq_a: 40e-6, output_gm_id: 20.0 };
+        // 3 sigma of 1 mV at gm/ID = 20 is 6% of the output current, 2.47 uA
+        let with = supply_with_mismatch(&f, 1e-3);
+        assert!((with - 100e-6 - 40e-6 * (0.06f64).exp_m1()).abs() < 1e-12, "{with}");
+        assert!(supply_with_mismatch(&f, 2e-3) > with);
     }
 }

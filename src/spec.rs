@@ -104,6 +104,15 @@ impl Limits {
         all.dedup();
         all
     }
+
+    // temperatures every binding row is held at
+    pub fn temperatures(&self) -> Vec<f64> {
+        let mut all: Vec<f64> = self.spec.iter().filter_map(|r| r.at.as_ref()?.temp.clone()).flatten().collect();
+        all.extend(self.corner.iter().map(|c| c.temp));
+        all.sort_by(f64::total_cmp);
+        all.dedup();
+        all
+    }
 }
 
 #[cfg(test)]
@@ -118,6 +127,7 @@ mod tests {
         assert_eq!(limits.bound("unity_gain_bandwidth", path).unwrap(), 3e6);
         assert_eq!(limits.bound("quiescent_current", path).unwrap(), 200.0);
         assert_eq!(limits.supplies(), vec![3.0, 3.3, 3.6]);
+        assert_eq!(limits.temperatures(), vec![-40.0, 27.0, 125.0]);
         assert!(limits.bound("gain_margin", path).is_err());
         assert!(limits.bound("no_such_row", path).is_err());
     }

@@ -3,8 +3,6 @@
 // ----------------------------------------------------------------------------
 
 use std::fmt;
-use std::fs::File;
-use std::io::{BufRead, BufReader, Read};
 use std::path::{Path, PathBuf};
 
 // ----------------------------------------------------------------------------
@@ -17,6 +15,9 @@ pub const TEMPERATURES: [i32; 3] = [-40, 27, 125];
 
 // A table is swept at one finger width and stored per um of it.
 pub const WIDTH_UM: f64 = 6.0;
+
+// current below which a table point is taken as off
+const CURRENT_FLOOR: f64 = 1e-18;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Quantity {
@@ -68,7 +69,6 @@ impl Quantity {
         !matches!(self, Quantity::Vth | Quantity::Vdsat)
     }
 
-    // the variants are declared in QUANTITIES order
     pub fn index(self) -> usize {
         self as usize
     }
@@ -240,20 +240,19 @@ impl Table {
 
     pub fn load(path: &Path) -> Result<Table, TableError> {
         let fail = |message: String| TableError::File { file: path.to_path_buf(), message };
-        let cannot_read = |e: std::io::Error| fail(format!("cannot read: {e}"));
-        let file = File::open(path).map_err(cannot_read)?;
-        let size = file.metadata().map_err(cannot_read)?.len();
-        let mut reader = BufReader::new(file);
+        let bytes = std::fs::read(path).map_err(|e| fail(format!("cannot read: {e}")))?;
 
         let mut position = 0;
         let mut next_line = |what: &str| -> Result<String, TableError> {
-            let mut line = Vec::new();
-            reader.read_until(b'\n', &mut line).map_err(cannot_read)?;
-            if line.pop() != Some(b'\n') {
-                return Err(fail(format!("header ends before its {what} line")));
-            }
-            position += line.len() as u64 + 1;
-            String::from_utf8(line).map_err(|_| fail(format!("{what} line is not text")))
+            let end = bytes[position..]
+                .iter()
+                .position(|b| *b == b'\n')
+                .ok_or_else(|| fail(format!("header ends before its {what} line")))?;
+            let line = std::str::from_utf8(&bytes[position..position + end])
+                .map_err(|_| fail(format!("{what} line is not text")))?
+                .to_string();
+            position += end + 1;
+            Ok(line)
         };
         let mut field = |key: &str| -> Result<String, TableError> {
             let line = next_line(key)?;
@@ -295,20 +294,12 @@ impl Table {
         }
         drop(field);
 
-        // The body is read through a small buffer rather than whole, because a
-        // second full-size copy costs more in page faults than the reading.
         let count: usize = axes.iter().map(Vec::len).product::<usize>() * QUANTITIES.len();
-        let body = size.saturating_sub(position);
-        if body != count as u64 * 4 {
-            return Err(fail(format!("holds {body} bytes of data, the grid needs {} (truncated or padded)", count * 4)));
+        let body = &bytes[position..];
+        if body.len() != count * 4 {
+            return Err(fail(format!("holds {} bytes of data, the grid needs {} (truncated or padded)", body.len(), count * 4)));
         }
-        let mut data: Vec<f32> = Vec::with_capacity(count);
-        let mut chunk = vec![0; 1 << 16];
-        while data.len() < count {
-            let take = ((count - data.len()) * 4).min(chunk.len());
-            reader.read_exact(&mut chunk[..take]).map_err(cannot_read)?;
-            data.extend(chunk[..take].chunks_exact(4).map(|c| f32::from_le_bytes([c[0], c[1], c[2], c[3]])));
-        }
+        let data: Vec<f32> = body.chunks_exact(4).map(|c| f32::from_le_bytes([c[0], c[1], c[2], c[3]])).collect();
         if let Some(bad) = data.iter().position(|v| !v.is_finite()) {
             return Err(fail(format!("value {bad} is not finite")));
         }
@@ -322,67 +313,103 @@ impl Table {
     fn bracket(&self, axis: usize, value: f64) -> Result<(usize, f64), TableError> {
         let points = &self.axes[axis];
         let (low, high) = (points[0], points[points.len() - 1]);
-        if !(value >= low && value <= high) {
-            let tolerance = 1e-9 * (high - low).abs().max(1.0);
-            if !value.is_finite() || value < low - tolerance || value > high + tolerance {
-                return Err(TableError::Outside { axis: AXIS_NAMES[axis], value, low, high, unit: AXIS_UNITS[axis] });
-            }
+        let tolerance = 1e-9 * (high - low).abs().max(1.0);
+        if !value.is_finite() || value < low - tolerance || value > high + tolerance {
+            return Err(TableError::Outside { axis: AXIS_NAMES[axis], value, low, high, unit: AXIS_UNITS[axis] });
         }
         let value = value.clamp(low, high);
-        let i = interval(points, (points.len() - 1) as f64 / (high - low), value);
+        let i = points.partition_point(|p| *p <= value).clamp(1, points.len() - 1) - 1;
         let fraction = (value - points[i]) / (points[i + 1] - points[i]);
         Ok((i, fraction))
     }
 
-    // linear in every axis
+    // Current is interpolated in its logarithm and the conductances as shares
+    // of it, which follow the exponential of weak inversion between grid
+    // points. Across VSB each neighbour is read at the same overdrive, its VGS
+    // moved by the change of threshold, because at one VGS the body turns a
+    // moderately inverted device into a weakly inverted one.
     pub fn value(&self, quantity: Quantity, length: f64, vsb: f64, vds: f64, vgs: f64) -> Result<f64, TableError> {
-        Ok(self.values([quantity], length, vsb, vds, vgs)?[0])
+        Ok(self.all(length, vsb, vds, vgs)?[quantity.index()])
     }
 
-    // Several quantities at one point share the brackets and weights. Each
-    // sum runs over the corners in the order value uses, so a quantity
-    // comes out to the same bits either way.
-    pub fn values<const N: usize>(&self, quantities: [Quantity; N], length: f64, vsb: f64, vds: f64, vgs: f64) -> Result<[f64; N], TableError> {
-        let cell = self.cell([length, vsb, vds, vgs])?;
-        let mut totals = [0.0; N];
+    // every quantity at one point, in the order of QUANTITIES
+    pub fn all(&self, length: f64, vsb: f64, vds: f64, vgs: f64) -> Result<[f64; 8], TableError> {
+        let brackets = self.brackets([length, vsb, vds, vgs])?;
+        let vth = self.blend(brackets, |t, x| t.at_index(Quantity::Vth, x));
+        let vgs_axis = &self.axes[3];
+        let (low, high) = (vgs_axis[0], vgs_axis[vgs_axis.len() - 1]);
+        let (i, f) = brackets[1];
+
+        // log current and shares of it, blended over the two VSB neighbours
+        let mut sums = [0.0; 4];
+        for (k, weight) in [(i, 1.0 - f), (i + 1, f)] {
+            if weight == 0.0 {
+                continue;
+            }
+            let mut at_grid = brackets;
+            at_grid[1] = (k.min(self.axes[1].len() - 2), if k + 1 >= self.axes[1].len() { 1.0 } else { 0.0 });
+            let grid_vth = self.blend(at_grid, |t, x| t.at_index(Quantity::Vth, x));
+            let shifted = (vgs + grid_vth - vth).clamp(low, high);
+            at_grid[3] = self.bracket(3, shifted)?;
+            let side = self.blend4(at_grid, |t, x| {
+                let id = t.at_index(Quantity::Id, x).max(CURRENT_FLOOR);
+                [id.ln(), t.at_index(Quantity::Gm, x) / id, t.at_index(Quantity::Gds, x) / id, t.at_index(Quantity::Gmb, x) / id]
+            });
+            for (sum, value) in sums.iter_mut().zip(side) {
+                *sum += weight * value;
+            }
+        }
+        let id = sums[0].exp();
+        let mut out = [0.0; 8];
+        for q in QUANTITIES {
+            out[q.index()] = match q {
+                Quantity::Id => id,
+                Quantity::Gm => id * sums[1],
+                Quantity::Gds => id * sums[2],
+                Quantity::Gmb => id * sums[3],
+                Quantity::Vth => vth,
+                other => self.blend(brackets, |t, x| t.at_index(other, x)),
+            };
+        }
+        Ok(out)
+    }
+
+    fn blend(&self, brackets: [(usize, f64); 4], get: impl Fn(&Table, [usize; 4]) -> f64) -> f64 {
+        self.blend4(brackets, |t, x| [get(t, x), 0.0, 0.0, 0.0])[0]
+    }
+
+    fn blend4(&self, brackets: [(usize, f64); 4], get: impl Fn(&Table, [usize; 4]) -> [f64; 4]) -> [f64; 4] {
+        let mut total = [0.0; 4];
         for corner in 0..16 {
-            let (weight, offset) = cell.corner(corner);
+            let mut weight = 1.0;
+            let mut index = [0; 4];
+            for axis in 0..4 {
+                let (i, f) = brackets[axis];
+                let upper = corner >> axis & 1 == 1;
+                index[axis] = i + upper as usize;
+                weight *= if upper { f } else { 1.0 - f };
+            }
             if weight != 0.0 {
-                for (total, quantity) in totals.iter_mut().zip(quantities) {
-                    *total += weight * self.data[offset + quantity.index()] as f64;
+                for (t, v) in total.iter_mut().zip(get(self, index)) {
+                    *t += weight * v;
                 }
             }
         }
-        Ok(totals)
+        total
     }
 
-    // the grid cell around a point on the first axes, bracketed in axis order
-    fn cell<const AXES: usize>(&self, query: [f64; AXES]) -> Result<Cell<AXES>, TableError> {
-        let mut cell = Cell { shares: [[0.0; 2]; AXES], strides: [0; AXES], base: 0 };
-        for axis in 0..AXES {
-            let (i, f) = self.bracket(axis, query[axis])?;
-            let stride = QUANTITIES.len() * self.axes[axis + 1..].iter().map(Vec::len).product::<usize>();
-            cell.shares[axis] = [1.0 - f, f];
-            cell.strides[axis] = stride;
-            cell.base += i * stride;
-        }
-        Ok(cell)
+    // linear in every axis
+    pub fn linear(&self, quantity: Quantity, length: f64, vsb: f64, vds: f64, vgs: f64) -> Result<f64, TableError> {
+        let brackets = self.brackets([length, vsb, vds, vgs])?;
+        Ok(self.blend(brackets, |t, x| t.at_index(quantity, x)))
     }
 
-    // One quantity along the VGS axis at a fixed length, VSB and VDS, which
-    // are checked against the grid here with the error Table::value gives.
-    pub fn slice(&self, quantity: Quantity, length: f64, vsb: f64, vds: f64) -> Result<Slice<'_>, TableError> {
-        let cell = self.cell([length, vsb, vds])?;
-        let mut weights = [0.0; 8];
-        let mut offsets = [0; 8];
-        for corner in 0..8 {
-            let (weight, offset) = cell.corner(corner);
-            weights[corner] = weight;
-            offsets[corner] = offset + quantity.index();
+    fn brackets(&self, query: [f64; 4]) -> Result<[(usize, f64); 4], TableError> {
+        let mut brackets = [(0, 0.0); 4];
+        for axis in 0..4 {
+            brackets[axis] = self.bracket(axis, query[axis])?;
         }
-        let points = &self.axes[3];
-        let per_step = (points.len() - 1) as f64 / (points[points.len() - 1] - points[0]);
-        Ok(Slice { data: &self.data, points, weights, offsets, per_step, table: self })
+        Ok(brackets)
     }
 
     // ------------------------------------------------------------------------
@@ -430,231 +457,6 @@ impl Table {
             cgg_w,
             ft_hz: gm_w / (2.0 * std::f64::consts::PI * cgg_w),
         })
-    }
-}
-
-// Shares of the lower and upper point on each axis, and the data strides
-struct Cell<const AXES: usize> {
-    shares: [[f64; 2]; AXES],
-    strides: [usize; AXES],
-    base: usize,
-}
-
-impl<const AXES: usize> Cell<AXES> {
-    // weight and data offset of one corner, a bit for each axis
-    fn corner(&self, corner: usize) -> (f64, usize) {
-        let mut weight = 1.0;
-        let mut offset = self.base;
-        for axis in 0..AXES {
-            let upper = corner >> axis & 1;
-            weight *= self.shares[axis][upper];
-            offset += upper * self.strides[axis];
-        }
-        (weight, offset)
-    }
-}
-
-// Grid interval of a value on a rising axis: the last point at or below it,
-// short of the top point. The first guess comes from the mean step, and the
-// walk from it makes the answer the same as a binary search.
-#[inline]
-fn interval(points: &[f64], per_step: f64, value: f64) -> usize {
-    let last = points.len() - 1;
-    let mut i = (((value - points[0]) * per_step) as usize).min(last - 1);
-    while i + 1 < last && points[i + 1] <= value {
-        i += 1;
-    }
-    while i > 0 && points[i] > value {
-        i -= 1;
-    }
-    i
-}
-
-// ----------------------------------------------------------------------------
-// Slice along VGS
-// ----------------------------------------------------------------------------
-
-// At a fixed length, VSB and VDS the interpolation is piecewise linear in
-// VGS. A point sums the same sixteen terms as Table::value in the same order,
-// lower VGS corners first, so the two agree to the last bit.
-pub struct Slice<'a> {
-    table: &'a Table,
-    data: &'a [f32],
-    points: &'a [f64],
-    weights: [f64; 8],
-    offsets: [usize; 8],
-    per_step: f64,
-}
-
-// grid values at both ends of one VGS interval
-#[derive(Clone, Copy)]
-struct Segment {
-    index: usize,
-    low: f64,
-    high: f64,
-    slack: f64,
-}
-
-// Bound on the rounding of a point against the straight line between its grid
-// values, relative to the summed magnitudes of the terms. The worst case is
-// about 32 units in the last place (3.6e-15), and this is five times that.
-const ROUNDING: f64 = 2e-14;
-
-impl Slice<'_> {
-    pub fn at(&self, vgs: f64) -> Result<f64, TableError> {
-        let last = self.points.len() - 1;
-        if !(vgs >= self.points[0] && vgs <= self.points[last]) {
-            self.table.bracket(3, vgs)?;
-        }
-        let k = self.index(vgs);
-        Ok(self.sum(k, self.fraction(k, vgs)))
-    }
-
-    // Bisection of at(vgs) * scale against the target over [low, high], which
-    // must lie on the VGS axis, ending at the middle of the last interval.
-    // Every step goes the way the full sum would send it, so the result is
-    // that of a bisection on Table::value to the last bit. The sum itself is
-    // only taken within the rounding bound of the crossing.
-    pub fn bisect(&self, scale: f64, target: f64, mut low: f64, mut high: f64, halvings: usize) -> f64 {
-        let mut segment = None;
-        let mut step = 0;
-        let mut window = None;
-
-        // grid values around the middle, until one interval holds the crossing
-        while step < halvings && window.is_none() {
-            let middle = 0.5 * (low + high);
-            let (k, below) = self.below(middle, scale, target, &mut segment);
-            if below { low = middle } else { high = middle }
-            step += 1;
-            if scale > 0.0 && self.points[k] <= low && high <= self.points[k + 1] {
-                window = Some(self.window(k, scale, target, &mut segment));
-            }
-        }
-
-        // two bounds on VGS, and the full sum between them
-        let (sure_below, sure_above) = window.unwrap_or((f64::NEG_INFINITY, f64::INFINITY));
-        while step < halvings {
-            let middle = 0.5 * (low + high);
-            let mut below = middle <= sure_below;
-            if !below && middle < sure_above {
-                below = self.below(middle, scale, target, &mut segment).1;
-            }
-            low = if below { middle } else { low };
-            high = if below { high } else { middle };
-            step += 1;
-        }
-        0.5 * (low + high)
-    }
-
-    // whether at(vgs) * scale is below the target, with the grid interval
-    fn below(&self, vgs: f64, scale: f64, target: f64, segment: &mut Option<Segment>) -> (usize, bool) {
-        let k = self.index(vgs);
-
-        // on a grid point the sum is short and exact
-        if vgs == self.points[k] {
-            return (k, self.sum(k, 0.0) * scale < target);
-        }
-        if scale > 0.0 {
-            let ends = self.segment(k, segment);
-            if (ends.low.max(ends.high) + ends.slack) * scale < target {
-                return (k, true);
-            }
-            if (ends.low.min(ends.high) - ends.slack) * scale >= target {
-                return (k, false);
-            }
-            if let Some(below) = ends.line_test(self.fraction(k, vgs), scale, target) {
-                return (k, below);
-            }
-        }
-        (k, self.sum(k, self.fraction(k, vgs)) * scale < target)
-    }
-
-    // Bounds on VGS in a rising grid interval, below and above which the line
-    // test settles every step. The line test is monotonic in VGS, so a bound
-    // that passes it covers everything beyond it.
-    fn window(&self, k: usize, scale: f64, target: f64, segment: &mut Option<Segment>) -> (f64, f64) {
-        let (start, end) = (self.points[k], self.points[k + 1]);
-        let ends = self.segment(k, segment);
-        let rise = ends.high - ends.low;
-        if !(rise > 0.0) {
-            return (f64::NEG_INFINITY, f64::INFINITY);
-        }
-        let span = end - start;
-        let crossing = start + (target / scale - ends.low) / rise * span;
-        let margin = 2.0 * ends.slack / rise * span + 1e-15 * crossing.abs();
-        let (mut sure_below, mut sure_above) = (crossing - margin, crossing + margin);
-        if ends.line_test(self.fraction(k, sure_below), scale, target) != Some(true) {
-            sure_below = f64::NEG_INFINITY;
-        }
-        if ends.line_test(self.fraction(k, sure_above), scale, target) != Some(false) {
-            sure_above = f64::INFINITY;
-        }
-        (sure_below, sure_above)
-    }
-
-    #[inline]
-    fn index(&self, vgs: f64) -> usize {
-        let value = vgs.clamp(self.points[0], self.points[self.points.len() - 1]);
-        interval(self.points, self.per_step, value)
-    }
-
-    #[inline]
-    fn fraction(&self, k: usize, vgs: f64) -> f64 {
-        let value = vgs.clamp(self.points[0], self.points[self.points.len() - 1]);
-        (value - self.points[k]) / (self.points[k + 1] - self.points[k])
-    }
-
-    fn sum(&self, k: usize, f: f64) -> f64 {
-        let stride = QUANTITIES.len();
-        let mut total = 0.0;
-        for (point, share) in [(k, 1.0 - f), (k + 1, f)] {
-            for corner in 0..8 {
-                let weight = self.weights[corner] * share;
-                if weight != 0.0 {
-                    total += weight * self.data[self.offsets[corner] + point * stride] as f64;
-                }
-            }
-        }
-        total
-    }
-
-    #[inline]
-    fn segment(&self, k: usize, cache: &mut Option<Segment>) -> Segment {
-        match *cache {
-            Some(segment) if segment.index == k => segment,
-            _ => {
-                let segment = self.ends(k);
-                *cache = Some(segment);
-                segment
-            }
-        }
-    }
-
-    fn ends(&self, k: usize) -> Segment {
-        let stride = QUANTITIES.len();
-        let (mut low, mut high, mut magnitude) = (0.0, 0.0, 0.0);
-        for corner in 0..8 {
-            let below = self.data[self.offsets[corner] + k * stride] as f64;
-            let above = self.data[self.offsets[corner] + (k + 1) * stride] as f64;
-            low += self.weights[corner] * below;
-            high += self.weights[corner] * above;
-            magnitude += self.weights[corner] * (below.abs() + above.abs());
-        }
-        Segment { index: k, low, high, slack: ROUNDING * magnitude }
-    }
-}
-
-impl Segment {
-    #[inline]
-    fn line_test(&self, f: f64, scale: f64, target: f64) -> Option<bool> {
-        let line = self.low + f * (self.high - self.low);
-        if (line + self.slack) * scale < target {
-            Some(true)
-        } else if (line - self.slack) * scale >= target {
-            Some(false)
-        } else {
-            None
-        }
     }
 }
 
@@ -754,10 +556,6 @@ mod tests {
 
     // a table whose every quantity is a plane in the four axes
     fn plane() -> Table {
-        sloped(4.0)
-    }
-
-    fn sloped(per_volt: f64) -> Table {
         let axes = [vec![0.5, 1.0, 2.0], vec![0.0, 0.4, 0.8], vec![0.05, 0.1, 0.2], vec![0.0, 0.5, 1.0, 1.5]];
         let mut data = Vec::new();
         for l in &axes[0] {
@@ -765,7 +563,7 @@ mod tests {
                 for vds in &axes[2] {
                     for vgs in &axes[3] {
                         for q in 0..QUANTITIES.len() {
-                            data.push((q as f64 + l + 2.0 * vsb + 3.0 * vds + per_volt * vgs) as f32);
+                            data.push((q as f64 + l + 2.0 * vsb + 3.0 * vds + 4.0 * vgs) as f32);
                         }
                     }
                 }
@@ -775,13 +573,64 @@ mod tests {
     }
 
     #[test]
-    fn interpolation_is_exact_on_a_plane() {
+    fn capacitances_are_linear_between_grid_points() {
         let t = plane();
-        let v = t.value(Quantity::Gm, 0.75, 0.3, 0.15, 1.2).unwrap();
-        let want = 1.0 + 0.75 + 0.6 + 0.45 + 4.8;
+        let v = t.value(Quantity::Cgg, 0.75, 0.3, 0.15, 1.2).unwrap();
+        let want = 4.0 + 0.75 + 0.6 + 0.45 + 4.8;
         assert!((v - want).abs() < 1e-5, "{v} {want}");
-        let edge = t.value(Quantity::Id, 2.0, 0.8, 0.2, 1.5).unwrap();
-        assert!((edge - (2.0 + 1.6 + 0.6 + 6.0)).abs() < 1e-5);
+        let edge = t.value(Quantity::Vdsat, 2.0, 0.8, 0.2, 1.5).unwrap();
+        assert!((edge - (7.0 + 2.0 + 1.6 + 0.6 + 6.0)).abs() < 1e-5);
+    }
+
+    // A weakly inverted device: current exponential in VGS less a threshold
+    // that rises with VSB, with gm, gds and gmb fixed shares of it
+    const SLOPE: f64 = 1.0 / (1.3 * 0.02585);
+
+    fn threshold(vsb: f64) -> f64 {
+        0.6 + 0.25 * vsb
+    }
+
+    fn weak() -> Table {
+        let axes = [vec![1.0, 2.0], vec![0.0, 0.4, 0.8], vec![0.5, 1.0], vec![0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6]];
+        let mut data = Vec::new();
+        for _ in &axes[0] {
+            for vsb in &axes[1] {
+                for _ in &axes[2] {
+                    for vgs in &axes[3] {
+                        let id = 1e-7 * (SLOPE * (vgs - threshold(*vsb))).exp();
+                        for q in QUANTITIES {
+                            data.push(match q {
+                                Quantity::Id => id,
+                                Quantity::Gm => SLOPE * id,
+                                Quantity::Gds => 0.01 * id,
+                                Quantity::Gmb => 0.3 * SLOPE * id,
+                                Quantity::Vth => threshold(*vsb),
+                                _ => 1e-15,
+                            } as f32);
+                        }
+                    }
+                }
+            }
+        }
+        Table { device: "nfet_g5v0d10v5".into(), process: "tt".into(), temp: 27, width_um: 6.0, axes, data }
+    }
+
+    #[test]
+    fn weak_inversion_follows_the_exponential_between_grid_points() {
+        let t = weak();
+        for (vsb, vgs) in [(0.2, 0.33), (0.55, 0.47), (0.7, 0.12)] {
+            let want = 1e-7 * (SLOPE * (vgs - threshold(vsb))).exp();
+            let id = t.value(Quantity::Id, 1.5, vsb, 0.7, vgs).unwrap();
+            assert!((id / want - 1.0).abs() < 1e-5, "VSB {vsb} VGS {vgs}: {id:e} against {want:e}");
+            let gm = t.value(Quantity::Gm, 1.5, vsb, 0.7, vgs).unwrap();
+            assert!((gm / id / SLOPE - 1.0).abs() < 1e-5, "gm/ID {}", gm / id);
+            let gmb = t.value(Quantity::Gmb, 1.5, vsb, 0.7, vgs).unwrap();
+            assert!((gmb / id / (0.3 * SLOPE) - 1.0).abs() < 1e-5);
+        }
+        // a linear blend of the grid currents would be off by far more
+        let linear = t.linear(Quantity::Id, 1.5, 0.2, 0.7, 0.33).unwrap();
+        let want = 1e-7 * (SLOPE * (0.33 - threshold(0.2))).exp();
+        assert!(linear / want > 1.5, "{}", linear / want);
     }
 
     #[test]
@@ -795,88 +644,6 @@ mod tests {
         assert!(err.contains("VDS = 0.04"), "{err}");
         let err = t.value(Quantity::Id, 1.0, 0.0, 0.1, f64::NAN).unwrap_err().to_string();
         assert!(err.contains("VGS"), "{err}");
-    }
-
-    // ------------------------------------------------------------------------
-    // Slice along VGS
-    // ------------------------------------------------------------------------
-
-    fn small_nfet() -> Table {
-        Table::load(Path::new("tests/cases/tables/nfet_g5v0d10v5_tt_27.tbl")).unwrap()
-    }
-
-    fn plain_bisection(t: &Table, at: (f64, f64, f64), scale: f64, target: f64, top: f64) -> f64 {
-        let (length, vsb, vds) = at;
-        let (mut low, mut high) = (0.0, top);
-        for _ in 0..50 {
-            let middle = 0.5 * (low + high);
-            if t.value(Quantity::Id, length, vsb, vds, middle).unwrap() * scale < target { low = middle } else { high = middle }
-        }
-        0.5 * (low + high)
-    }
-
-    #[test]
-    fn quantity_index_follows_the_list() {
-        for (i, q) in QUANTITIES.iter().enumerate() {
-            assert_eq!(q.index(), i, "{q:?}");
-        }
-    }
-
-    #[test]
-    fn slice_points_match_value_to_the_bit() {
-        let cases = [(plane(), (0.75, 0.3, 0.15)), (small_nfet(), (1.2, 2.2, 1.65)), (small_nfet(), (0.65, 0.0, 0.05))];
-        for (t, (length, vsb, vds)) in &cases {
-            let slice = t.slice(Quantity::Id, *length, *vsb, *vds).unwrap();
-            let top = t.axes[3][t.axes[3].len() - 1];
-            for step in 0..=720 {
-                let vgs = top * step as f64 / 720.0;
-                let direct = t.value(Quantity::Id, *length, *vsb, *vds, vgs).unwrap();
-                assert_eq!(slice.at(vgs).unwrap().to_bits(), direct.to_bits(), "VGS = {vgs}");
-            }
-        }
-    }
-
-    #[test]
-    fn slice_refuses_what_value_refuses() {
-        let t = small_nfet();
-        for (length, vsb, vds) in [(0.49, 0.0, 1.6), (8.0, 0.0, 1.6), (1.0, 3.7, 1.6), (1.0, 0.0, 1.8), (f64::NAN, 0.0, 1.6)] {
-            let direct = t.value(Quantity::Id, length, vsb, vds, 1.0).unwrap_err().to_string();
-            assert_eq!(t.slice(Quantity::Id, length, vsb, vds).err().map(|e| e.to_string()), Some(direct));
-        }
-        let slice = t.slice(Quantity::Id, 1.0, 0.0, 1.6).unwrap();
-        for vgs in [-0.1, 3.7, f64::NAN] {
-            let direct = t.value(Quantity::Id, 1.0, 0.0, 1.6, vgs).unwrap_err().to_string();
-            assert_eq!(slice.at(vgs).err().map(|e| e.to_string()), Some(direct));
-        }
-    }
-
-    // Rising, falling and flat slices, a target on a grid value, a scale
-    // that is not positive and a target that is not a number
-    #[test]
-    fn slice_bisection_matches_a_plain_one() {
-        let nfet = small_nfet();
-        for (t, at) in [(&nfet, (2.0, 0.0, 1.6)), (&nfet, (0.65, 2.2, 0.04)), (&nfet, (1.2, 3.0, 1.65))] {
-            let slice = t.slice(Quantity::Id, at.0, at.1, at.2).unwrap();
-            let grid = slice.at(1.5).unwrap();
-            let mut targets: Vec<f64> = (0..=120).map(|k| 1e-12 * 10f64.powf(k as f64 / 12.0)).collect();
-            targets.extend([grid * 6.0, 0.0, -1.0, f64::NAN]);
-            for target in targets {
-                for scale in [6.0, 1.0, 0.0, -6.0] {
-                    let want = plain_bisection(t, at, scale, target, 3.6);
-                    let got = slice.bisect(scale, target, 0.0, 3.6, 50);
-                    assert_eq!(got.to_bits(), want.to_bits(), "{at:?} scale {scale} target {target:e}");
-                }
-            }
-        }
-        for per_volt in [4.0, -4.0, 0.0] {
-            let t = sloped(per_volt);
-            let at = (0.75, 0.3, 0.15);
-            let slice = t.slice(Quantity::Id, at.0, at.1, at.2).unwrap();
-            for target in (0..=40).map(|k| -2.0 + 0.25 * k as f64) {
-                let want = plain_bisection(&t, at, 1.0, target, 1.5);
-                assert_eq!(slice.bisect(1.0, target, 0.0, 1.5, 50).to_bits(), want.to_bits(), "slope {per_volt} target {target}");
-            }
-        }
     }
 
     #[test]

@@ -168,9 +168,9 @@ fn unknown_key_names_file_and_key() {
 fn odd_pair_count_names_file_and_key() {
     let message = tiles_error("sizes_odd_fingers");
     assert!(message.contains("sizes_odd_fingers.toml"), "{message}");
-    assert!(message.contains("sizes_odd_fingers.toml:13: device 'mnip', key 'fingers'"), "{message}");
+    assert!(message.contains("sizes_odd_fingers.toml:12: device 'mnip', key 'fingers'"), "{message}");
     let width = tiles_error("sizes_bad_width");
-    assert!(width.contains("sizes_bad_width.toml:43: device 'mp1', key 'w_um'"), "{width}");
+    assert!(width.contains("sizes_bad_width.toml:42: device 'mp1', key 'w_um'"), "{width}");
 }
 
 #[test]

@@ -1,8 +1,7 @@
-# A sizing database with a fractional finger count on line 13
+# A sizing database with a fractional finger count on line 12
 finger_width_um = 6
 resistor = []
 capacitor = []
-diode = []
 
 [[device]]
 name    = "mnip"

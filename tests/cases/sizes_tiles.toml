@@ -2,7 +2,6 @@
 finger_width_um = 6
 resistor = []
 capacitor = []
-diode = []
 
 [[device]]
 name    = "mnip"

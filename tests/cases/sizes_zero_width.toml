@@ -1,8 +1,7 @@
-# A sizing database with a zero width on line 27
+# A sizing database with a zero width on line 26
 finger_width_um = 6
 resistor = []
 capacitor = []
-diode = []
 
 [[device]]
 name    = "mnip"

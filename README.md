@@ -58,23 +58,36 @@ allow and its own reader refuses, so `src/views.rs` takes it off.
 
 ## 3 Buffer sizing
 
+The buffer is a two-stage rail-to-rail class-AB amplifier with a folded-cascode summing
+stage. Its Miller capacitors run from OUT to the sources of the summing-stage cascodes
+on the output side (0.37 pF on the PMOS side, 2.42 pF on the NMOS side in the run of
+`doc/reports/buffer_sizing.md`), so no node lacks a DC path through a device channel.
+The output devices and every device of their class-AB loops share one length.
+
 `kudzu-sizer size` reads the design file `designs/dac_buffer.toml` (topology, load,
-finger width, margins and L grid) and the locked limits, and searches a small grid of
-unit current, tail size, translinear stack width and source and cascode lengths. Each
-candidate is modelled from the tables at the nine table corners, the three supplies
-and the three output levels, and the one with the least worst supply current that
-meets every binding row with the margins is kept. A requirement no candidate meets
-stops the run with its name, and no output is left. The outputs are listed below.
+finger width, margins, L grid and the values the search walks) and the locked limits.
+The corners (process, resistors, capacitors, supplies and temperatures) come from the
+limits file alone. Each candidate is solved as a network of table devices: a DC
+operating point at every point and output level, with the load returned to VDD/2 and
+to the output level, and an AC analysis of the loop gain broken at INN and of the
+ripple from VDD. Every point is solved twice, with the bias resistors flat over
+temperature as ngspice simulates them and with the kit's body coefficient. The
+candidate with the least worst supply current (3 sigma of class-AB loop mismatch
+included) that meets every binding row with the margins is kept, and among those within
+2% of that current the one with the widest phase margin. A requirement no candidate
+meets stops the run with its name and leaves the previous outputs as they were. The
+outputs are listed below.
 
 | File under `build/dac_buffer/` | Contents |
 | --- | --- |
-| `sizes.toml` | every device with role, W, L and fingers, the resistors, capacitors and clamps, and the matched tiles |
-| `predicted.toml` | input-pair gm, open-loop gain in V/V and UGB at tt, 3.3 V, 27 C, output at VDD/2 |
+| `sizes.toml` | every device with role, W, L and fingers, the resistors and capacitors, and the matched tiles |
+| `predicted.toml` | input-pair gm, open-loop gain in V/V and UGB at tt, 3.3 V, 27 C, output at VDD/2, and the supply current at ff, -40 C, 3.6 V, output at VDD - 0.3 V |
 | `dac_buffer.spice` | the schematic netlist of the whole buffer |
-| `sizing_report.txt`, `model_points.csv` | the search's outcome and the model at every point |
+| `sizing_report.txt`, `model_points.csv` | the search's outcome, every candidate's worst figures, and the model at every point, level and resistor model |
 
-`make check-prediction` simulates the schematic at tt, 3.3 V, 27 C and prints
-"outside" for any prediction more than 20% from ngspice.
+`make check-prediction` simulates the schematic and prints "outside" for a gm, gain or
+UGB more than 20% from ngspice at tt, 3.3 V, 27 C, or a supply current more than 10%
+from ngspice at ff, -40 C, 3.6 V with the output at VDD - 0.3 V.
 
 The testbenches under `benches/` run the buffer as a unity-gain follower into
 20 pF || 10 kohm, and `signoff` runs each at the 27 points of the specification. The
@@ -84,16 +97,16 @@ table below lists them.
 | --- | --- | --- |
 | `loop.sp` | gain_db, ugb_hz, pm_deg, gm_db at 0.3 V, VDD/2, VDD - 0.3 V | two-injection loop probe of Tian and others, least margin over every 0 dB crossing |
 | `psrr.sp` | psrr_10k_db, psrr_1m_db at the three levels | AC on VDD, load returned to VDD/2 |
-| `swing.sp` | swing_low_v, swing_high_v | DC sweep, edges where the follower's gain leaves 0.1% of unity |
-| `supply.sp` | iq_ua at the three levels | load returned to the output level |
+| `swing.sp` | swing_low_v, swing_high_v | edges where the follower's gain leaves 0.1% of unity, walked out from VDD/2 with small-signal probes and solved on the 2 mV grid near each edge |
+| `supply.sp` | iq_ua at the three levels | one operating point a level, load returned to the output level; run also over 40 mismatch samples at tt and ff |
 | `startup.sp` | settle_us, six values | 1 us and 1 ms ramps, load returned to VDD/2, VSS and VDD |
-| `offset.sp` | offset_mv | one value per mismatch sample, input at VDD/2 |
+| `offset.sp` | offset_mv | one operating point per mismatch sample, input at VDD/2 |
 
 The planted faults under `tests/faults/` are applied to a copy by `signoff`:
 `half_compensation` halves the Miller capacitors after the search,
 `oversized_class_ab_bias` widens the source that feeds the NMOS translinear stack four
-times, and `wrong_length_lookup` reads the cascodes' table at the wrong length in the
-prediction.
+times after the search, and `wrong_length_lookup` reads the cascodes' table at the wrong
+length in the prediction.
 
 ## 4 Tiles
 
@@ -111,7 +124,7 @@ The tiles take their sizes from `sizes.toml`. The sizer's run of
 | --- | --- | --- | --- | --- |
 | `nmos_pair` | input pair, 2 x nfet_g5v0d10v5 | 72 um | 2 um | 12 + 12 |
 | `pmos_pair` | input pair, 2 x pfet_g5v0d10v5 | 144 um | 2 um | 24 + 24 |
-| `pmos_mirror` | summing-stage sources, 1:1 pfet_g5v0d10v5 | 24 um | 2 um | 4 + 4 |
+| `pmos_mirror` | summing-stage sources, 1:1 pfet_g5v0d10v5 | 48 um | 2 um | 8 + 8 |
 
 ## 5 gm/ID tables
 
@@ -129,8 +142,10 @@ tables depend on. The grid is given below. Values are stored per um of a 6 um fi
 | VGS | 0 to 3.6 V in 25 mV steps |
 
 A table holds id, gm, gds, gmb, cgg, cgd, vth and vdsat. The PMOS tables hold the
-source-referred magnitudes (VSG, VSD, VBS). Lookups interpolate linearly in every axis
-and refuse a point outside the grid. A query by gm/ID works on the inversion branch,
+source-referred magnitudes (VSG, VSD, VBS). Lookups refuse a point outside the grid.
+The current is interpolated in its logarithm and gm, gds and gmb as shares of it, and
+across VSB each neighbour is read at the same overdrive, so weak inversion between
+grid points follows its exponential. The other quantities are linear in every axis. A query by gm/ID works on the inversion branch,
 from the top of the VGS axis down to the first peak of gm/ID. The design charts in
 `doc/charts/` are written by `kudzu-sizer plot`.
 

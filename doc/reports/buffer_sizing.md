@@ -1,106 +1,95 @@
-# Class-AB buffer: sizing, predictions and schematic loop figures
+# Class-AB buffer: sizing, model and predictions
 
 ## 1 Sized design
 
 The buffer is sized by `kudzu-sizer size designs/dac_buffer.toml
-signoff/dac_buffer.limits.toml build/tables build/dac_buffer` from the 18 gm/ID tables.
-The search walks 96 candidates (unit current, tail units, translinear stack width, L of
-the current sources, L of the cascodes) and models each at the nine table corners, at
-3.0, 3.3 and 3.6 V and at the three output levels. Four candidates met every binding
-row with the design file's margins, and the one with the least worst supply current was
-kept. Table 1 gives its choices, as `build/dac_buffer/sizing_report.txt` of that run
-lists them.
+signoff/dac_buffer.limits.toml build/tables build/dac_buffer` from the 18 gm/ID tables,
+in the run made by `make` on the commit that adds this report. Its Miller capacitors run
+from OUT to the sources of the output-side summing-stage cascodes, a small one on the
+PMOS side for supply rejection and a large one on the NMOS side. There is no nulling
+resistor and no clamp diode. Table 1 gives the choices of that run, as
+`build/dac_buffer/sizing_report.txt` lists them.
 
 | Knob | Value |
 | --- | --- |
-| Unit current of the PMOS mirror | 2.0 uA |
-| Tail | 8 units (16 uA at tt) |
-| Translinear stack, PMOS side | 5 fingers against 45 of the output device |
-| L of the summing-stage sources | 2 um |
-| L of the cascodes | 2 um |
-| Miller capacitors | 2 x 27.79 um square cap_mim_m3_1 (1.54 pF each) |
-| Nulling resistors | res_xhigh_po, 5.73 by 16.74 um (8 / gm of both output devices at tt) |
+| Unit current of the bias mirrors | 1.5 uA |
+| Input tail | 8 units (12 uA at tt) |
+| Summing-stage cascode current | 8 units (12 uA a side) |
+| Current into each translinear stack | 9 units (13.5 uA) |
+| L of the current sources | 2 um |
+| L of the cascodes, gm/ID | 0.8 um, 13 |
+| L of the output devices and their class-AB loops | 1 um |
+| Output devices | PMOS 66 fingers, NMOS 18 fingers of 6 um |
+| Stacks and class-AB devices | PMOS 28 fingers, NMOS 16 fingers of 6 um each |
+| Floating current source | a quarter of the class-AB devices' fingers |
+| Miller capacitors | 0.373 pF (PMOS side), 2.417 pF (NMOS side), square cap_mim_m3_1 |
 
-The modelled worst figures of the same run are 81.8 dB of gain (ff, 125 C, 3.0 V),
-3.46 MHz of UGB (ss, 125 C, 3.0 V), 60.0 deg of phase margin (ff, 125 C, 3.0 V) and
-149.7 uA of supply current (ff, -40 C, 3.6 V).
+The class-AB devices and the stacks are sized from the kit's mismatch coefficients
+(8.2 mV um for the NMOS and 12 mV um for the PMOS), with the lower stack device and
+the output device weighted by one plus the body factor of the devices stacked on them,
+so that each loop's VGS sigma is 1.89 mV. A fixed-seed run of both loops alone at their
+operating currents (200 samples) gave 1.99 mV (PMOS) and 1.89 mV (NMOS). The floating current source lies outside those loops
+and is narrower, which takes capacitance off the mirror node of the summing stage. The
+search walked the four candidates of the design file, which wider runs of up to 192
+candidates had pointed to. One of the four met every binding row with the margins and
+was kept.
 
-## 2 Predictions against ngspice
+## 2 Model
+
+Each candidate is solved as a network of table devices. The DC operating point is found
+by damped Newton steps at every point and output level, and the loop gain (broken at
+INN, with the input gates' capacitance put back on OUT) and the ripple from VDD come
+from an AC solution of the linearised network. Gate overlap capacitance is taken from
+the kit's cgdo and cgdl, since the table's cgg and cgd are ngspice's intrinsic values,
+and junction capacitance from an ngspice operating point at zero bias, scaled to each
+finger's share of the diffusion. The table current is interpolated in its logarithm and
+read at equal overdrive across VSB. A linear blend had put the NMOS input pair's current
+at 8.44 uA where ngspice gives 4.54 uA (VSB 0.64 V, VGS 1.01 V, L = 2 um).
+
+The model was compared with the loop bench on the sized schematic at three corners.
+Table 2 gives the figures of the model's `model_points.csv` and of ngspice from the
+same netlist, flat resistors, with the output at VDD/2.
+
+| Point | UGB model | UGB ngspice | PM model | PM ngspice | Gain model | Gain ngspice |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 27 C, 3.3 V | 6.33 MHz | 6.31 MHz | 68.3 deg | 65.2 deg | 93.1 dB | 93.2 dB |
+| ss, 125 C, 3.0 V | 3.32 MHz | 3.45 MHz | 72.5 deg | 70.2 deg | 81.2 dB | 82.3 dB |
+| ff, -40 C, 3.0 V | 10.61 MHz | 10.56 MHz | 60.5 deg | 56.6 deg | 98.5 dB | 98.7 dB |
+
+The model's phase margin at VDD/2 lies 2.3 to 3.9 deg above ngspice, so the design file
+asks the sizer for 3 deg more than the row. `tests/ugb_worst.rs` holds the UGB at
+ss, 125 C, 3.0 V to ngspice within 10% and the phase margin at ff, -40 C, 3.0 V within
+5 deg at all three levels.
+
+## 3 Predictions against ngspice
 
 `make check-prediction` simulates the schematic at tt, 3.3 V, 27 C with the output at
-VDD/2. The input-pair gm is the sum of both INP devices' gm at the operating point
-(`checks/prediction_op.sp`), and gain and UGB come from the loop bench at the same
-level. Table 2 gives the figures of that run.
+VDD/2, and the supply bench at ff, -40 C, 3.6 V with resistors and capacitors low.
+Table 3 gives the figures of that run.
 
-| Figure | Predicted | Simulated | Error |
-| --- | --- | --- | --- |
-| Input-pair gm | 139.7 uS | 143.0 uS | -2.3% |
-| Open-loop gain | 1.374e5 V/V (102.8 dB) | 1.589e5 V/V (104.0 dB) | -13.5% |
-| Unity-gain bandwidth | 6.31 MHz | 6.00 MHz | +5.2% |
+| Figure | Predicted | Simulated | Error | Tolerance |
+| --- | --- | --- | --- | --- |
+| Input-pair gm | 110.1 uS | 110.0 uS | +0.1% | 20% |
+| Open-loop gain | 4.537e4 V/V | 4.580e4 V/V | -0.9% | 20% |
+| Unity-gain bandwidth | 6.33 MHz | 6.31 MHz | +0.4% | 20% |
+| Supply current, output at VDD - 0.3 V | 169.7 uA | 169.3 uA | +0.3% | 10% |
 
 The planted fault `wrong_length_lookup` reads the cascodes' table at 0.5 um in the
-prediction, which puts the predicted gain at 1.54e4 V/V, 90% below ngspice, and the
-check prints "outside".
+prediction, which puts the predicted gain far below ngspice (61% on the sizing before
+this one), and the check prints "outside".
 
-At the slowest point (ss, 125 C, 3.0 V) the sizer's UGB was compared with the loop
-bench in `tests/ugb_worst.rs`. The model gave 3.81 MHz at 0.3 V, where the PMOS pair
-alone carries the signal, and 3.93 MHz at 2.7 V, where the NMOS pair does. ngspice gave
-4.33 and 3.80 MHz, so both lie within the test's 20%.
+## 4 Supply current and mismatch
 
-## 3 Schematic loop figures at 27 points
+The sizer keeps the worst supply current 10% under the row, over both resistor models
+and with 3 sigma of class-AB loop mismatch added to the output stage. Its worst figure
+was 179.3 uA at ff, 125 C, 3.6 V with the kit's resistor coefficient. With flat
+resistors the model gives 169.7 uA at ff, -40 C, 3.6 V against 169.3 uA in ngspice.
 
-Table 3 gives the loop bench on the schematic from `signoff sim signoff/dac_buffer.toml
-loop --schematic`, with the spread over the three output levels at each point.
-
-| Process | Temp (C) | VDD (V) | Gain (dB) | UGB (MHz) | PM (deg) | GM (dB) |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | -40 | 3.0 | 106.6 to 113.7 | 7.24 to 10.39 | 61.5 to 94.4 | 11.4 to 17.6 |
-| tt | -40 | 3.3 | 108.1 to 113.9 | 7.96 to 10.88 | 65.8 to 96.1 | 10.7 to 15.9 |
-| tt | -40 | 3.6 | 109.3 to 114.1 | 8.63 to 11.28 | 69.7 to 97.4 | 10.1 to 14.4 |
-| tt | 27 | 3.0 | 102.6 to 109.0 | 5.59 to 7.38 | 61.2 to 90.3 | 13.0 to 18.0 |
-| tt | 27 | 3.3 | 104.0 to 109.3 | 6.00 to 7.49 | 64.6 to 91.7 | 12.5 to 16.9 |
-| tt | 27 | 3.6 | 105.2 to 109.5 | 6.37 to 7.63 | 67.6 to 92.8 | 12.0 to 15.8 |
-| tt | 125 | 3.0 | 93.2 to 100.6 | 3.92 to 5.20 | 61.0 to 85.9 | 14.5 to 18.8 |
-| tt | 125 | 3.3 | 94.7 to 101.2 | 4.13 to 5.28 | 63.4 to 87.1 | 14.1 to 18.7 |
-| tt | 125 | 3.6 | 96.1 to 101.7 | 4.33 to 5.34 | 65.6 to 88.1 | 13.8 to 18.6 |
-| ss | -40 | 3.0 | 102.0 to 113.1 | 5.93 to 8.69 | 63.7 to 100.1 | 10.6 to 18.6 |
-| ss | -40 | 3.3 | 103.3 to 113.3 | 6.65 to 9.23 | 68.5 to 101.5 | 9.9 to 16.5 |
-| ss | -40 | 3.6 | 104.5 to 113.4 | 7.35 to 9.70 | 72.8 to 102.7 | 9.2 to 14.7 |
-| ss | 27 | 3.0 | 101.9 to 109.3 | 4.60 to 6.17 | 63.5 to 95.4 | 12.3 to 19.1 |
-| ss | 27 | 3.3 | 103.5 to 109.5 | 5.01 to 6.32 | 67.2 to 96.6 | 11.7 to 17.7 |
-| ss | 27 | 3.6 | 104.8 to 109.6 | 5.41 to 6.48 | 70.7 to 97.6 | 11.1 to 16.2 |
-| ss | 125 | 3.0 | 93.5 to 102.4 | 3.23 to 4.33 | 63.5 to 90.6 | 14.1 to 20.3 |
-| ss | 125 | 3.3 | 94.9 to 102.8 | 3.46 to 4.45 | 66.1 to 91.6 | 13.6 to 20.3 |
-| ss | 125 | 3.6 | 96.1 to 103.0 | 3.68 to 4.56 | 68.6 to 92.4 | 13.2 to 20.4 |
-| ff | -40 | 3.0 | 107.3 to 112.8 | 9.37 to 12.81 | 58.7 to 87.9 | 11.8 to 16.2 |
-| ff | -40 | 3.3 | 108.7 to 113.1 | 10.28 to 13.40 | 62.9 to 89.8 | 11.1 to 14.7 |
-| ff | -40 | 3.6 | 109.1 to 113.2 | 11.11 to 13.89 | 66.5 to 91.4 | 10.4 to 13.4 |
-| ff | 27 | 3.0 | 102.7 to 107.1 | 7.24 to 9.07 | 58.4 to 84.2 | 13.6 to 16.5 |
-| ff | 27 | 3.3 | 104.1 to 107.5 | 7.75 to 9.30 | 61.8 to 85.9 | 13.0 to 15.6 |
-| ff | 27 | 3.6 | 105.3 to 107.8 | 8.22 to 9.55 | 64.7 to 87.3 | 12.6 to 14.7 |
-| ff | 125 | 3.0 | 91.6 to 98.8 | 5.09 to 6.45 | 58.2 to 80.3 | 14.5 to 17.3 |
-| ff | 125 | 3.3 | 93.1 to 99.4 | 5.36 to 6.54 | 60.6 to 81.7 | 14.2 to 17.2 |
-| ff | 125 | 3.6 | 94.5 to 99.8 | 5.60 to 6.61 | 62.8 to 82.8 | 13.9 to 17.1 |
-
-Every binding loop row is met on the schematic at all 27 points: the least gain is
-91.6 dB (ff, 125 C, 3.0 V), the least UGB 3.23 MHz (ss, 125 C, 3.0 V) and the least
-phase margin 58.2 deg (ff, 125 C, 3.0 V). The stretch row gain_margin is missed at
-ss, -40 C, 3.3 and 3.6 V, with 9.9 and 9.2 dB against 10 dB. The phase margin at ff,
--40 C lies between 58.7 and 91.4 deg, so the aim of 60 to 70 deg there is missed by
-1.3 deg at 3.0 V. The rows stay in `signoff/pending` as `dac_buffer:spec:*` because
-the buffer has no layout yet, and the PSRR, swing, supply and start-up benches are not
-built yet.
-
-## 4 Findings of the sizing
-
-- ngspice 45 applies no temperature coefficient to the kit's res_xhigh_po, whose model
-  card carries tc1 and tc2 (157.7 kohm at -40, 25 and 125 C for a 0.69 by 50 um body).
-  The plan's bias span of 0.81 to 1.27 assumed -2.5e-3 /K. The model follows the
-  simulator, so the reference current falls with temperature with VGS alone.
-- The thick-oxide devices need about 0.4 V of VDS before their gds flattens, so the
-  summing-stage sources are biased at 0.5 V (PMOS) and 0.4 V (NMOS) at tt.
-- The node between each Miller capacitor and its nulling resistor has no DC path. With
-  zero junction areas on the devices and no clamp there, ngspice's operating point
-  settled at states with OUT above VDD and that node at 1e9 V. Every device now carries
-  the junctions of its contacted diffusion, and two small diodes clamp each of those
-  nodes to the rails.
+Over 40 fixed-seed mismatch samples the signoff run measured a supply current of
+164.8 to 170.2 uA on average at ff, -40 C, 3.6 V, with a sigma of 10.0 to 10.8 uA and a
+greatest value of 197.9 uA. The spread is about four times what the loop mismatch
+alone gives. The likely cause, found by reasoning and not run apart, is that every
+bias current is mirrored from single reference fingers whose own mismatch moves all
+branches together, while the stack current enters the output current squared. The
+sizer's margin does not model that part. The mismatch row
+is met, with 2.1 uA to spare.

@@ -4,105 +4,113 @@
 
 Every row of the buffer was run on the schematic netlist that `make` writes, at the
 three process corners, 3.0, 3.3 and 3.6 V and -40, 27 and 125 C, by
-`signoff run signoff/dac_buffer.toml` from the commit that adds this report (spec step,
-702 s on 8 cores). Table 1 gives each row's worst schematic figure and where it occurs.
-Offset is taken over 40 fixed-seed mismatch samples at tt.
+`signoff run signoff/dac_buffer.toml` on the sizing of the commit that adds this report
+(spec step 213 s on 8 cores, with `--only spec`). Table 1 gives each row's worst schematic figure and where
+it occurs. Offset and the mismatch current are taken over 40 fixed-seed mismatch
+samples.
 
 | Row | Limit | Worst on the schematic | Where | Status |
 | --- | --- | --- | --- | --- |
-| open_loop_gain | >= 75 dB | 91.6 dB | ff, 125 C, 3.0 V | met |
-| unity_gain_bandwidth | >= 3 MHz | 3.23 MHz | ss, 125 C, 3.0 V | met |
-| phase_margin | >= 55 deg | 58.2 deg | ff, 125 C, 3.0 V | met |
-| psrr_10k | >= 60 dB | 56.9 dB | ss, 125 C, 3.0 V | missed, 18 of 81 values |
-| swing_low | <= 0.15 V | 0.019 V | ff, 125 C, 3.6 V | met |
-| swing_high | <= 0.15 V | 0.042 V | ss, 125 C, 3.6 V | met |
-| quiescent_current | <= 200 uA | 196.9 uA | ff, -40 C, 3.6 V, output VDD - 0.3 V | met |
+| open_loop_gain | >= 75 dB | 80.1 dB | ff, 125 C, 3.0 V | met |
+| unity_gain_bandwidth | >= 3 MHz | 3.40 MHz | ss, 125 C, 3.0 V | met |
+| phase_margin | >= 55 deg | 56.6 deg | ff, -40 C, 3.0 V | met |
+| psrr_10k | >= 60 dB | 64.3 dB | ss, 125 C, 3.0 V | met |
+| swing_low | <= 0.15 V | 0.099 V | ff, 125 C, 3.6 V | met |
+| swing_high | <= 0.15 V | 0.068 V | ff, 125 C, 3.6 V | met |
+| quiescent_current | <= 200 uA | 169.3 uA | ff, -40 C, 3.6 V, output VDD - 0.3 V | met |
 | startup_time | <= 50 us | 0.18 us | ss, 125 C, 3.6 V | met |
-| gain_margin (stretch) | >= 10 dB | 9.2 dB | ss, -40 C, 3.6 V | missed |
-| psrr_1m (stretch) | >= 25 dB | 16.9 dB | ss, 125 C, 3.0 V | missed |
-| offset_sigma (stretch) | <= 2 mV | 2.18 mV | tt, 40 samples | missed |
+| quiescent_current_mismatch (project's row) | <= 200 uA | 197.9 uA | ff, 40 samples | met |
+| gain_margin (stretch) | >= 10 dB | 5.5 dB | ff, -40 C, 3.6 V | missed |
+| psrr_1m (stretch) | >= 25 dB | 23.7 dB | ss, 125 C, 3.0 V | missed |
+| offset_sigma (stretch) | <= 2 mV | 3.01 mV | tt, 40 samples | missed |
 | area (stretch) | <= 30000 um2 | not measured | no layout | open |
 
-The start-up figure is the worst of six runs at each point: both ramps, each with the
-load returned to VDD/2, VSS and VDD. All 162 runs settled, so the bias generator starts
-at every point, also where the load alone could not hold OUT at VDD/2.
+Every supply and offset figure came from one operating point a level, and every one
+converged, so the DC sweeps that the nulling-resistor compensation needed are gone.
+The start-up figure is the worst of six runs at each point (both ramps, the load
+returned to VDD/2, VSS and VDD), and all 162 runs settled.
 
-The quiescent current lies within 1.5% of its limit at the fast cold corner, where the
-NMOS pair, its current given back at the folding nodes and the output stage all run
-hot. The sizer's model put that point at 149.7 uA, so its 10% margin did not cover it.
+## 2 Loop figures at each point
 
-## 2 The missed row
+Table 2 gives the spread over the three output levels at each point of the same run.
 
-psrr_10k is missed at the hot points, worst 56.9 dB at ss, 125 C, 3.0 V. It tracks the
-loop gain at 10 kHz, and so the UGB, which is least there. Four changes were tried on
-the sized netlist at ss, 125 C, 3.0 V and at the fast points, with the results below.
+| Process | Temp (C) | VDD (V) | Gain (dB) | UGB (MHz) | PM (deg) | Least GM (dB) | Least PSRR 10 kHz (dB) | Greatest current (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -40 | 3.0 | 98.8 to 100.4 | 7.15 to 9.03 | 64.0 to 77.2 | 6.3 | 72.1 | 137.9 |
+| tt | -40 | 3.3 | 99.8 to 100.7 | 7.25 to 9.29 | 64.5 to 77.9 | 6.2 | 72.3 | 142.4 |
+| tt | -40 | 3.6 | 100.6 to 100.9 | 7.35 to 9.49 | 65.0 to 78.5 | 6.1 | 72.4 | 146.4 |
+| tt | 27 | 3.0 | 92.3 to 95.7 | 5.68 to 6.47 | 64.6 to 79.5 | 6.9 | 70.2 | 129.1 |
+| tt | 27 | 3.3 | 93.2 to 96.2 | 5.75 to 6.62 | 65.2 to 80.2 | 6.9 | 70.4 | 132.6 |
+| tt | 27 | 3.6 | 94.0 to 96.7 | 5.81 to 6.75 | 65.7 to 80.8 | 6.8 | 70.5 | 135.9 |
+| tt | 125 | 3.0 | 81.1 to 88.8 | 4.16 to 4.18 | 65.8 to 81.8 | 7.7 | 66.5 | 112.9 |
+| tt | 125 | 3.3 | 82.1 to 89.5 | 4.21 to 4.26 | 66.3 to 82.5 | 7.7 | 66.7 | 115.6 |
+| tt | 125 | 3.6 | 83.0 to 90.0 | 4.25 to 4.35 | 66.8 to 83.0 | 7.7 | 66.9 | 118.3 |
+| ss | -40 | 3.0 | 98.4 to 100.6 | 5.75 to 7.22 | 69.0 to 81.6 | 6.6 | 70.0 | 123.8 |
+| ss | -40 | 3.3 | 99.6 to 100.9 | 5.89 to 7.52 | 69.7 to 82.1 | 6.5 | 70.0 | 130.1 |
+| ss | -40 | 3.6 | 100.7 to 101.3 | 6.04 to 7.77 | 70.4 to 82.5 | 6.4 | 70.0 | 136.4 |
+| ss | 27 | 3.0 | 92.3 to 96.5 | 4.61 to 5.22 | 69.4 to 83.2 | 7.3 | 68.1 | 117.1 |
+| ss | 27 | 3.3 | 93.4 to 97.1 | 4.70 to 5.40 | 70.1 to 83.7 | 7.2 | 68.1 | 122.2 |
+| ss | 27 | 3.6 | 94.4 to 97.6 | 4.81 to 5.57 | 70.7 to 84.1 | 7.2 | 68.1 | 127.7 |
+| ss | 125 | 3.0 | 82.3 to 90.1 | 3.40 to 3.45 | 70.2 to 84.9 | 8.3 | 64.3 | 103.7 |
+| ss | 125 | 3.3 | 83.6 to 90.9 | 3.48 to 3.58 | 70.8 to 85.4 | 8.3 | 64.5 | 108.2 |
+| ss | 125 | 3.6 | 84.9 to 91.5 | 3.56 to 3.70 | 71.5 to 85.7 | 8.4 | 64.6 | 113.0 |
+| ff | -40 | 3.0 | 98.7 to 99.2 | 9.20 to 11.94 | 56.6 to 72.1 | 5.7 | 74.1 | 159.9 |
+| ff | -40 | 3.3 | 99.4 to 99.6 | 9.33 to 12.29 | 57.0 to 72.5 | 5.6 | 74.3 | 164.8 |
+| ff | -40 | 3.6 | 99.6 to 100.5 | 9.45 to 12.56 | 57.4 to 72.8 | 5.5 | 74.4 | 169.3 |
+| ff | 27 | 3.0 | 91.9 to 94.8 | 7.29 to 8.46 | 57.8 to 73.4 | 6.3 | 72.2 | 149.3 |
+| ff | 27 | 3.3 | 92.8 to 95.4 | 7.36 to 8.66 | 58.2 to 74.3 | 6.3 | 72.4 | 153.2 |
+| ff | 27 | 3.6 | 93.4 to 95.8 | 7.43 to 8.83 | 58.7 to 75.1 | 6.2 | 72.5 | 156.9 |
+| ff | 125 | 3.0 | 80.1 to 87.4 | 5.32 to 5.42 | 59.6 to 77.0 | 6.9 | 68.4 | 130.3 |
+| ff | 125 | 3.3 | 81.1 to 88.1 | 5.38 to 5.53 | 60.1 to 77.8 | 6.9 | 68.6 | 133.4 |
+| ff | 125 | 3.6 | 82.0 to 88.7 | 5.43 to 5.65 | 60.6 to 78.6 | 6.9 | 68.8 | 136.4 |
 
-| Attempt | psrr_10k at ss, 125 C, 3.0 V | Least phase margin |
+The phase margin is least at VDD/2 on the fast corners, where both output devices idle
+and the output pole (their gm over the 20 pF load) lies closest to the crossing. The
+gain margin of the cascoded Miller stage stays under the stretch row's 10 dB at every
+point.
+
+## 3 Planted faults
+
+The faults step applied each patch to a copy, rebuilt it with `make` and ran the row it
+must fail. All three were caught on the final sizing (faults step of a separate
+`signoff run --only faults`, 931 s on a loaded machine). Table 3 gives the figures of
+the full run on the sizing one step before (8 stack units, the same capacitors within
+1%), whose fault logs were kept.
+
+| Fault | Row | Outcome |
 | --- | --- | --- |
-| PMOS-side Miller capacitor to the PMOS cascode's source | 57.9 dB | loop unstable at VDD - 0.3 V at tt |
-| Both Miller capacitors to 70% of their area, nulling resistors unchanged | 59.8 dB | 44.8 deg at ff, -40 C, 3.0 V |
-| The same capacitors with nulling resistors 1.6 and 2.1 times longer | 59.8 dB | 50.0 and 46.8 deg |
-| Capacitors to 64% of their area, nulling resistors 2.1 times longer | 60.5 dB | 43.5 deg |
+| half_compensation | phase_margin | 21.4 to 65.2 deg over 81 values, 55 below 55 deg, least at ff, -40 C, 3.6 V |
+| oversized_class_ab_bias | quiescent_current | 207.6 to 376.1 uA over 81 values, all above 200 uA |
+| wrong_length_lookup | make check-prediction | predicted gain 61% below ngspice, "outside" |
 
-Moving the output PMOS device's source to a clean supply raised the figure at VDD/2 from
-57.0 to 68.3 dB, so the ripple reaches the output as that device's VSG, because the
-Miller capacitors hold its gate to OUT rather than to VDD. The plan's remedy is
-cascoded Miller compensation with its complex-pole model in the sizer. It is not
-built, so the row stays in `signoff/pending` with this figure.
+## 4 Supply current over mismatch
 
-## 3 Compensation and the planted faults
+The project's row `quiescent_current_mismatch` runs the supply bench over 40 fixed-seed
+mismatch samples at tt (3.3 V, 27 C) and at ff (3.6 V, -40 C). Table 4 gives the
+statistics of that run at each output level.
 
-The half_compensation fault halves both Miller capacitors in the sizing database after
-the search. Its build and the clean build were loop-probed on the schematic at all 27
-points by `signoff sim signoff/dac_buffer.toml loop --schematic`. Table 2 gives the
-spread of phase margin over the three output levels at each point.
-
-| Process | Temp (C) | VDD (V) | Clean PM (deg) | Half Cc PM (deg) |
+| Corner | Output | Mean (uA) | Sigma (uA) | Greatest (uA) |
 | --- | --- | --- | --- | --- |
-| tt | -40 | 3.0 | 61.5 to 94.4 | 35.5 to 66.0 |
-| tt | -40 | 3.3 | 65.8 to 96.1 | 38.3 to 68.0 |
-| tt | -40 | 3.6 | 69.7 to 97.4 | 40.8 to 69.9 |
-| tt | 27 | 3.0 | 61.2 to 90.3 | 36.0 to 63.5 |
-| tt | 27 | 3.3 | 64.6 to 91.7 | 38.3 to 65.5 |
-| tt | 27 | 3.6 | 67.6 to 92.8 | 40.4 to 67.2 |
-| tt | 125 | 3.0 | 61.0 to 85.9 | 36.9 to 60.3 |
-| tt | 125 | 3.3 | 63.4 to 87.1 | 38.6 to 61.9 |
-| tt | 125 | 3.6 | 65.6 to 88.1 | 40.2 to 63.4 |
-| ss | -40 | 3.0 | 63.7 to 100.1 | 38.4 to 73.5 |
-| ss | -40 | 3.3 | 68.5 to 101.5 | 41.6 to 75.3 |
-| ss | -40 | 3.6 | 72.8 to 102.7 | 44.5 to 76.8 |
-| ss | 27 | 3.0 | 63.5 to 95.4 | 39.0 to 70.7 |
-| ss | 27 | 3.3 | 67.2 to 96.6 | 41.6 to 72.4 |
-| ss | 27 | 3.6 | 70.7 to 97.6 | 44.1 to 73.8 |
-| ss | 125 | 3.0 | 63.5 to 90.6 | 40.2 to 67.2 |
-| ss | 125 | 3.3 | 66.1 to 91.6 | 42.1 to 68.7 |
-| ss | 125 | 3.6 | 68.6 to 92.4 | 44.0 to 69.8 |
-| ff | -40 | 3.0 | 58.7 to 87.9 | 31.9 to 57.8 |
-| ff | -40 | 3.3 | 62.9 to 89.8 | 34.3 to 60.0 |
-| ff | -40 | 3.6 | 66.5 to 91.4 | 36.5 to 62.0 |
-| ff | 27 | 3.0 | 58.4 to 84.2 | 32.2 to 55.6 |
-| ff | 27 | 3.3 | 61.8 to 85.9 | 34.3 to 57.7 |
-| ff | 27 | 3.6 | 64.7 to 87.3 | 36.2 to 59.6 |
-| ff | 125 | 3.0 | 58.2 to 80.3 | 33.0 to 52.5 |
-| ff | 125 | 3.3 | 60.6 to 81.7 | 34.5 to 54.2 |
-| ff | 125 | 3.6 | 62.8 to 82.8 | 36.0 to 55.9 |
+| tt | 0.3 V | 127.4 | 7.8 | 148.2 |
+| tt | VDD/2 | 130.6 | 7.6 | 151.1 |
+| tt | VDD - 0.3 V | 133.3 | 7.4 | 152.5 |
+| ff | 0.3 V | 164.8 | 10.8 | 193.8 |
+| ff | VDD/2 | 169.3 | 10.5 | 197.9 |
+| ff | VDD - 0.3 V | 170.2 | 10.0 | 196.3 |
 
-The clean build's least margin is 58.2 deg and the faulty build's 31.9 deg, with 48 of
-its 81 values below 55 deg. The fault is caught on the phase-margin row, as
-oversized_class_ab_bias is on the quiescent-current row (213, 332 and 449 uA at tt,
-27 C, 3.3 V) and wrong_length_lookup by `make check-prediction`; the faults step of the
-same sign-off run passed all three in 105 s.
+The spread is about four times what the loop mismatch alone gives. Section 4 of the
+sizing report gives the likely cause, which was found by reasoning and not run apart.
 
-## 4 Bench cross-checks
+## 5 Bench cross-checks
 
 Each bench was compared once with a hand value or a second simulation in the cargo
-tests. Table 3 gives the cases of that run.
+tests. Table 5 gives the cases.
 
 | Bench | Case | Hand or second value | Bench |
 | --- | --- | --- | --- |
 | psrr | stand-in coupling 1e-3 of VDD through a zero at 100 kHz | 59.957 and 39.957 dB | 59.957 and 39.957 dB |
 | swing | stand-in with soft clips 0.120 V and 0.200 V from the rails | 0.120 and 0.200 V | 0.1200 and 0.2000 V |
-| supply | buffer at tt, 27 C, 3.3 V, VDD/2 | 112.006 uA summed over the devices on VDD | 112.007 uA |
+| supply | buffer at tt, 27 C, 3.3 V, VDD/2 | 129.904 uA summed over the devices on VDD | 129.905 uA |
 | startup | stand-in with a 1 V error and 5 us time constant | 23.026 us | 23.016 us (1 us ramp) |
 | offset | stand-ins with 3.0 and -2.0 mV offsets | 3.0 and -2.0 mV | 2.998 and -2.002 mV |
 | loop | the same buffer with the loop broken by a 1 GH inductor | within 1 dB and 2 deg | agree at all three levels |

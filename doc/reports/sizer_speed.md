@@ -36,3 +36,10 @@ binary of 27c84c9.
 The median ratio of the new binary to the old is 0.092 in CPU time and 0.016 in wall
 time on 8 cores, and 0.088 and 0.046 on two cores. The aim of under 1 s on 8 cores was
 missed by a small margin: the median wall time was 1.06 s, with a fastest run of 0.93 s.
+
+## 4 Later change
+
+The sizer of the cascoded Miller buffer interpolates the table current in its logarithm
+(sizing report, section 2), so the slice search, which was exact only for a linear
+blend, was taken out again. `vgs_for` now bisects on the table lookup down to 0.1 uV,
+and the search time is set by the network solutions of each candidate instead.
