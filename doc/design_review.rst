@@ -273,8 +273,8 @@ compensation. Table 4 gives each finding's status in this repository.
    * - DR-16
      - The sizer takes the phase margin as the least over every 0 dB crossing of the
        network's loop gain.
-     - half_compensation on the phase-margin row; the model's margin at ff, -40 C,
-       3.0 V against ngspice (``tests/ugb_worst.rs``).
+     - half_compensation on the phase-margin row (least 20.2 deg); the model's
+       margin at ff, -40 C, 3.0 V against ngspice (``tests/ugb_worst.rs``).
      - covered
 
 5 Findings of the second sizing

@@ -18,7 +18,7 @@ unset or holds no kit.
 | Command | What it does |
 | --- | --- |
 | `make` | builds the sizer, sweeps the gm/ID tables (1,980 ngspice sweeps in 18 processes, 69 s on 8 cores and 187 s on 2 in the runs of `doc/reports/tables.md`), sizes the buffer and writes its netlist and every tile's GDS, LEF, netlist and placement report under `build/` |
-| `make test` | runs `cargo test`, `make check-prediction`, then `signoff run signoff/dac_buffer.toml` whole (946 s on 8 cores in the CI run of commit 27c84c9) |
+| `make test` | runs `cargo test`, `make check-prediction`, then `signoff run signoff/dac_buffer.toml` whole (359 s on 8 cores in the CI run of commit c2726ce, whose whole run took 2,630 s of CPU) |
 
 The other targets are listed below.
 

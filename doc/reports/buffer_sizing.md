@@ -75,8 +75,8 @@ Table 3 gives the figures of that run.
 | Supply current, output at VDD - 0.3 V | 169.7 uA | 169.3 uA | +0.3% | 10% |
 
 The planted fault `wrong_length_lookup` reads the cascodes' table at 0.5 um in the
-prediction, which puts the predicted gain far below ngspice (61% on the sizing before
-this one), and the check prints "outside".
+prediction, which puts the predicted gain 61.7% below ngspice, and the check prints
+"outside".
 
 ## 4 Supply current and mismatch
 

@@ -71,17 +71,14 @@ point.
 
 ## 3 Planted faults
 
-The faults step applied each patch to a copy, rebuilt it with `make` and ran the row it
-must fail. All three were caught on the final sizing (faults step of a separate
-`signoff run --only faults`, 931 s on a loaded machine). Table 3 gives the figures of
-the full run on the sizing one step before (8 stack units, the same capacitors within
-1%), whose fault logs were kept.
+The faults step of the CI run applied each patch to a copy, rebuilt it with `make` and
+ran the row it must fail. Table 3 gives the outcome.
 
 | Fault | Row | Outcome |
 | --- | --- | --- |
-| half_compensation | phase_margin | 21.4 to 65.2 deg over 81 values, 55 below 55 deg, least at ff, -40 C, 3.6 V |
-| oversized_class_ab_bias | quiescent_current | 207.6 to 376.1 uA over 81 values, all above 200 uA |
-| wrong_length_lookup | make check-prediction | predicted gain 61% below ngspice, "outside" |
+| half_compensation | phase_margin | 20.2 to 64.0 deg over 81 values, 64 below 55 deg, least at ff, -40 C, 3.6 V |
+| oversized_class_ab_bias | quiescent_current | 204.4 to 366.2 uA over 81 values, all above 200 uA |
+| wrong_length_lookup | make check-prediction | predicted gain 61.7% below ngspice, "outside" |
 
 ## 4 Supply current over mismatch
 
