@@ -98,17 +98,17 @@ impl Limits {
 
     // supplies every binding row is held at
     pub fn supplies(&self) -> Vec<f64> {
-        let mut all: Vec<f64> = self.spec.iter().filter_map(|r| r.at.as_ref()?.vdd.clone()).flatten().collect();
-        all.extend(self.corner.iter().map(|c| c.vdd));
-        all.sort_by(f64::total_cmp);
-        all.dedup();
-        all
+        self.held_at(|at| at.vdd.as_ref(), |corner| corner.vdd)
     }
 
     // temperatures every binding row is held at
     pub fn temperatures(&self) -> Vec<f64> {
-        let mut all: Vec<f64> = self.spec.iter().filter_map(|r| r.at.as_ref()?.temp.clone()).flatten().collect();
-        all.extend(self.corner.iter().map(|c| c.temp));
+        self.held_at(|at| at.temp.as_ref(), |corner| corner.temp)
+    }
+
+    fn held_at(&self, listed: impl Fn(&At) -> Option<&Vec<f64>>, own: impl Fn(&Corner) -> f64) -> Vec<f64> {
+        let mut all: Vec<f64> = self.spec.iter().filter_map(|r| listed(r.at.as_ref()?)).flatten().copied().collect();
+        all.extend(self.corner.iter().map(own));
         all.sort_by(f64::total_cmp);
         all.dedup();
         all
