@@ -13,6 +13,7 @@ pub mod network;
 pub mod own_rules;
 pub mod placement;
 pub mod plot;
+pub mod pool;
 pub mod prediction;
 pub mod publish;
 pub mod sizer;

@@ -4,12 +4,12 @@
 
 use std::fmt::Write;
 use std::path::Path;
-use std::sync::atomic::{AtomicUsize, Ordering};
 use std::thread;
 
 use crate::dac_buffer::{self, Aims, Figures, Knobs, Sizing, State};
 use crate::design::Design;
 use crate::model::{Env, Kit, Point, ResistorModel, Spread};
+use crate::pool;
 use crate::publish;
 use crate::sky130;
 use crate::spec::Limits;
@@ -274,37 +274,6 @@ impl dac_buffer::Slowest for SlowPoints<'_> {
     }
 }
 
-// Candidates are handed out one at a time to every core, and the results are
-// put back in candidate order, so the choice is that of a serial run.
-pub fn spread<T: Sync, R: Send>(items: &[T], work: impl Fn(&T) -> R + Sync) -> Vec<R> {
-    let workers = thread::available_parallelism().map_or(1, |n| n.get()).min(items.len()).max(1);
-    let next = AtomicUsize::new(0);
-    let mut slots: Vec<Option<R>> = items.iter().map(|_| None).collect();
-    thread::scope(|scope| {
-        let handles: Vec<_> = (0..workers)
-            .map(|_| {
-                scope.spawn(|| {
-                    let mut done = Vec::new();
-                    loop {
-                        let index = next.fetch_add(1, Ordering::Relaxed);
-                        if index >= items.len() {
-                            break done;
-                        }
-                        done.push((index, work(&items[index])));
-                    }
-                })
-            })
-            .collect();
-        for handle in handles {
-            let done = handle.join().unwrap_or_else(|panic| std::panic::resume_unwind(panic));
-            for (index, result) in done {
-                slots[index] = Some(result);
-            }
-        }
-    });
-    slots.into_iter().map(|slot| slot.expect("every candidate is evaluated")).collect()
-}
-
 #[derive(Clone, Debug)]
 pub struct Predicted {
     pub input_gm_s: f64,
@@ -335,17 +304,19 @@ fn typical_point(limits: &Limits, all: &[Point], file: &Path) -> Result<Point, S
 // point and output level of the greatest supply current with flat resistors,
 // as sign-off simulates them
 fn hot_point(e: &Evaluated) -> Result<(Point, usize), String> {
-    let flat: Vec<(Point, usize, f64)> = e
-        .rows
-        .iter()
-        .filter(|(model, ..)| *model == ResistorModel::Flat)
-        .map(|(_, point, level, f)| {
-            let index = dac_buffer::levels(point.vdd).iter().position(|l| (l - level).abs() < 1e-9).unwrap_or(0);
-            (point.clone(), index, f.supply_a)
-        })
-        .collect();
-    let (point, index, _) = flat.iter().max_by(|a, b| a.2.total_cmp(&b.2)).ok_or("no point was evaluated")?;
-    Ok((point.clone(), *index))
+    let mut flat = Vec::new();
+    for (model, point, level, f) in &e.rows {
+        if *model != ResistorModel::Flat {
+            continue;
+        }
+        let index = dac_buffer::levels(point.vdd)
+            .iter()
+            .position(|l| (l - level).abs() < 1e-9)
+            .ok_or_else(|| format!("{}: output {level} V is not one of the levels", point.label()))?;
+        flat.push(((point.clone(), index), f.supply_a));
+    }
+    let (hot, _) = tables::worst(&flat, Worst::Greatest).map_err(|e| e.to_string())?;
+    Ok(hot)
 }
 
 pub fn predict(s: &Sizing, kit: &Kit, tt: &Point, hot: &(Point, usize)) -> Result<Predicted, String> {
@@ -354,6 +325,21 @@ pub fn predict(s: &Sizing, kit: &Kit, tt: &Point, hot: &(Point, usize)) -> Resul
     let hot_env = Env::new(kit, hot.0.clone())?;
     let h = dac_buffer::figures(s, &hot_env, ResistorModel::Flat, hot.1, &mut State::new())?;
     Ok(Predicted { input_gm_s: f.gm_in, open_loop_gain_vv: 10f64.powf(f.gain_db / 20.0), ugb_hz: f.ugb_hz, supply_a: h.supply_a })
+}
+
+// Least current, and among candidates within 2% of it the widest phase
+// margin; the first of equal values wins. Figures are (current, margin).
+pub const CURRENT_SPREAD: f64 = 0.02;
+
+pub fn choose(figures: &[(f64, f64)]) -> Result<Option<usize>, String> {
+    if figures.is_empty() {
+        return Ok(None);
+    }
+    let currents: Vec<(usize, f64)> = figures.iter().map(|f| f.0).enumerate().collect();
+    let (_, least) = tables::worst(&currents, Worst::Least).map_err(|e| e.to_string())?;
+    let near: Vec<(usize, f64)> = figures.iter().enumerate().filter(|(_, f)| f.0 <= (1.0 + CURRENT_SPREAD) * least).map(|(i, f)| (i, f.1)).collect();
+    let (index, _) = tables::worst(&near, Worst::Greatest).map_err(|e| e.to_string())?;
+    Ok(Some(index))
 }
 
 pub fn search(design: &Design, limits: &Limits, limits_file: &Path, kit: &Kit) -> Result<Outcome, String> {
@@ -366,7 +352,8 @@ pub fn search(design: &Design, limits: &Limits, limits_file: &Path, kit: &Kit) -
 
     let all_knobs = candidates(design);
     let tried = all_knobs.len();
-    let results = spread(&all_knobs, |knobs| {
+    let workers = thread::available_parallelism().map_or(1, |n| n.get());
+    let results = pool::spread(&all_knobs, workers, |knobs| {
         let sizing = dac_buffer::build(knobs, design, &tt_env, &slowest, &aims)?;
         evaluate(sizing, kit, &all, &tt, &req)
     });
@@ -390,13 +377,9 @@ pub fn search(design: &Design, limits: &Limits, limits_file: &Path, kit: &Kit) -
     let count = feasible.len();
     let settled = |e: &&Evaluated| e.worst.pm_deg.1 <= req.pm_aim[1] && e.worst.pm_deg.1 >= req.pm_aim[0];
     let pool: Vec<&Evaluated> = if feasible.iter().any(settled) { feasible.iter().copied().filter(settled).collect() } else { feasible };
-    // Least current, and among candidates within 2% of it the widest phase margin
-    let least = pool.iter().map(|e| e.worst.supply_a.1).fold(f64::MAX, f64::min);
-    let best = pool
-        .iter()
-        .filter(|e| e.worst.supply_a.1 <= 1.02 * least)
-        .max_by(|a, b| a.worst.pm_deg.1.total_cmp(&b.worst.pm_deg.1))
-        .copied()
+    let figures: Vec<(f64, f64)> = pool.iter().map(|e| (e.worst.supply_a.1, e.worst.pm_deg.1)).collect();
+    let best = choose(&figures)?
+        .map(|index| pool[index])
         .ok_or_else(|| {
             let closest = evaluated.iter().min_by_key(|e| e.misses.len()).unwrap();
             format!(
@@ -611,6 +594,82 @@ mod tests {
         assert_eq!((ff.res, ff.cap), (Spread::Low, Spread::Low));
         let tt = typical_point(&limits, &all, path).unwrap();
         assert_eq!((tt.temp, tt.vdd, tt.res), (27, 3.3, Spread::Typical));
+    }
+
+    #[test]
+    fn choice_takes_the_widest_margin_near_the_least_current() {
+        // just inside and just past 2% of the least current, in both orders
+        assert_eq!(choose(&[(100.0, 56.0), (101.9, 60.0)]).unwrap(), Some(1));
+        assert_eq!(choose(&[(101.9, 60.0), (100.0, 56.0)]).unwrap(), Some(0));
+        assert_eq!(choose(&[(100.0, 56.0), (102.1, 60.0)]).unwrap(), Some(0));
+        assert_eq!(choose(&[(102.1, 60.0), (100.0, 56.0)]).unwrap(), Some(1));
+        // equal figures: the first wins
+        assert_eq!(choose(&[(100.0, 58.0), (100.0, 58.0)]).unwrap(), Some(0));
+        assert_eq!(choose(&[]).unwrap(), None);
+        assert!(choose(&[(f64::NAN, 58.0)]).is_err());
+        assert!(choose(&[(100.0, f64::NAN)]).is_err());
+    }
+
+    fn figures(supply_a: f64) -> Figures {
+        Figures { gain_db: 0.0, ugb_hz: 0.0, pm_deg: 0.0, gm_db: 0.0, psrr_10k_db: 0.0, psrr_1m_db: 0.0, gm_in: 0.0, supply_a, iq_a: 0.0, output_gm_id: 0.0 }
+    }
+
+    fn evaluated(rows: Vec<(ResistorModel, Point, f64, Figures)>) -> Evaluated {
+        let worst = Worsts {
+            gain_db: (String::new(), 0.0),
+            ugb_hz: (String::new(), 0.0),
+            pm_deg: (String::new(), 0.0),
+            gm_db: (String::new(), 0.0),
+            psrr_db: (String::new(), 0.0),
+            supply_a: (String::new(), 0.0),
+            swing_gain_db: (String::new(), 0.0),
+            input_gm_tt: 0.0,
+            loop_sigma_v: 0.0,
+            window: Vec::new(),
+        };
+        let sizing = crate::dac_buffer::Sizing {
+            knobs: crate::dac_buffer::Knobs {
+                unit_a: 0.0,
+                tail_units: 0,
+                top_units: 0,
+                stack_units: 0,
+                l_source: 0.0,
+                l_cascode: 0.0,
+                l_output: 0.0,
+                output_scale: 0.0,
+                floating_scale: 0.0,
+                class_ab_share: 0.0,
+                cascode_gm_id: 0.0,
+                iq_aim: 0.0,
+            },
+            finger_width: 6.0,
+            parts: Vec::new(),
+            resistors: Vec::new(),
+            capacitors: Vec::new(),
+            load_farads: 0.0,
+            load_ohms: 0.0,
+            body_factors: [0.0; 2],
+        };
+        Evaluated { sizing, worst, misses: Vec::new(), rows }
+    }
+
+    #[test]
+    fn hot_point_is_the_greatest_flat_current_in_either_order() {
+        let cold = Point::new("ff", -40, 3.6);
+        let hot = Point::new("ff", 125, 3.6);
+        let rows = vec![
+            (ResistorModel::Flat, cold.clone(), 3.3, figures(169e-6)),
+            (ResistorModel::Flat, hot.clone(), 1.8, figures(150e-6)),
+            // a greater current under the kit's resistor model is not the point checked
+            (ResistorModel::Kit, hot.clone(), 3.3, figures(180e-6)),
+        ];
+        assert_eq!(hot_point(&evaluated(rows.clone())).unwrap(), (cold.clone(), 2));
+        let mut reversed = rows.clone();
+        reversed.reverse();
+        assert_eq!(hot_point(&evaluated(reversed)).unwrap(), (cold.clone(), 2));
+        let off_level = vec![(ResistorModel::Flat, cold.clone(), 2.0, figures(169e-6))];
+        assert!(hot_point(&evaluated(off_level)).unwrap_err().contains("not one of the levels"));
+        assert!(hot_point(&evaluated(Vec::new())).is_err());
     }
 
     #[test]

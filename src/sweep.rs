@@ -8,6 +8,7 @@ use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
+use crate::pool;
 use crate::tables::{self, Grid, Quantity, Table, QUANTITIES};
 
 pub struct Job {
@@ -342,21 +343,7 @@ pub fn run(jobs: &[Job], grid: &Grid, template_path: &Path, out: &Path, workers:
         shown: Mutex::new(0),
         terminal: std::io::stderr().is_terminal(),
     };
-    let next = AtomicUsize::new(0);
-    let errors = Mutex::new(Vec::new());
-    std::thread::scope(|scope| {
-        for _ in 0..workers.max(1).min(jobs.len()) {
-            scope.spawn(|| {
-                loop {
-                    let index = next.fetch_add(1, Ordering::SeqCst);
-                    let Some(job) = jobs.get(index) else { break };
-                    if let Err(e) = run_one(job, grid, &template, &kit, out, &progress, generator) {
-                        errors.lock().unwrap().push(e);
-                    }
-                }
-            });
-        }
-    });
-    let errors = errors.into_inner().unwrap();
+    let results = pool::spread(jobs, workers, |job| run_one(job, grid, &template, &kit, out, &progress, generator));
+    let errors: Vec<String> = results.into_iter().filter_map(Result::err).collect();
     if errors.is_empty() { Ok(()) } else { Err(errors.join("\n")) }
 }

@@ -4,7 +4,7 @@
 
 mod common;
 
-use common::{buffer, kit_library, ngspice_errors, resolve, run_ngspice as run_group};
+use common::{buffer, ngspice_errors, resolve, run_ngspice as run_group};
 use std::path::{Path, PathBuf};
 
 fn run_ngspice(case: &str, text: &str) -> String {
@@ -179,10 +179,11 @@ fn supply_probes(netlist: &str, top: &str) -> Vec<Probe> {
 
 fn device_deck(netlist: &Path, probes: &[Probe]) -> String {
     let prints: String = probes.iter().map(|probe| format!("print {}\n", probe.vector)).collect();
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
+    let header = kudzu_sizer::prediction::header(Path::new(&root), &kudzu_sizer::prediction::Corner::typical());
     format!(
         "* supply current by device at VDD/2, tt, 3.3 V, 27 C\n\
          {}\n\
-         .temp 27\n\
          .include \"{}\"\n\
          vsup    vdd   0     3.3\n\
          vin     inp   0     {MID_LEVEL_V}\n\
@@ -196,7 +197,7 @@ fn device_deck(netlist: &Path, probes: &[Probe]) -> String {
          {prints}\
          .endc\n\
          .end\n",
-        kit_library(),
+        header,
         netlist.display()
     )
 }

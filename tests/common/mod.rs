@@ -28,10 +28,6 @@ pub fn buffer() -> PathBuf {
     resolve(&given)
 }
 
-pub fn kit_library() -> String {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
-    format!(".lib \"{root}/sky130A/libs.tech/combined/sky130.lib.spice\" tt")
-}
 
 // ----------------------------------------------------------------------------
 // Decks and ngspice
