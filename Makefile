@@ -8,7 +8,7 @@ BUFFER  := build/dac_buffer
 TABLES  := build/tables
 CHARTS  := build/charts
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 SIZED   := $(BUFFER)/sizes.toml $(BUFFER)/predicted.toml $(BUFFER)/dac_buffer.spice
 JOBS    ?= $(shell nproc)
 

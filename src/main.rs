@@ -5,7 +5,10 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use kudzu_sizer::{plot, prediction, publish, sizer, sweep, tables, tiles};
+use kudzu_sizer::gmid::{plot, sweep, tables};
+use kudzu_sizer::layout::tiles;
+use kudzu_sizer::publish;
+use kudzu_sizer::sizing::{prediction, sizer};
 
 // ----------------------------------------------------------------------------
 // Help

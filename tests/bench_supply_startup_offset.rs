@@ -180,7 +180,7 @@ fn supply_probes(netlist: &str, top: &str) -> Vec<Probe> {
 fn device_deck(netlist: &Path, probes: &[Probe]) -> String {
     let prints: String = probes.iter().map(|probe| format!("print {}\n", probe.vector)).collect();
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
-    let header = kudzu_sizer::prediction::header(Path::new(&root), &kudzu_sizer::prediction::Corner::typical());
+    let header = kudzu_sizer::sizing::prediction::header(Path::new(&root), &kudzu_sizer::sizing::prediction::Corner::typical());
     format!(
         "* supply current by device at VDD/2, tt, 3.3 V, 27 C\n\
          {}\n\

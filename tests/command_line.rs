@@ -293,7 +293,7 @@ fn makefile_names_pdk_root() {
 #[test]
 fn readme_states_what_the_build_needs() {
     let readme = std::fs::read_to_string("README.md").unwrap();
-    let sweeps = kudzu_sizer::tables::Grid::full().sweeps() * kudzu_sizer::sweep::every_job().len();
+    let sweeps = kudzu_sizer::gmid::tables::Grid::full().sweeps() * kudzu_sizer::gmid::sweep::every_job().len();
     let count = format!("{},{:03}", sweeps / 1000, sweeps % 1000);
     assert!(readme.contains(&count), "README does not give the {count} sweeps of make");
     let manifest = std::fs::read_to_string("Cargo.toml").unwrap();

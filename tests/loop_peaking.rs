@@ -20,7 +20,7 @@ fn printed(log: &str, name: &str) -> Vec<f64> {
 fn least_margin_over_every_crossing() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let bench = std::fs::read_to_string(root.join("benches/loop.sp")).unwrap();
-    let body = kudzu_sizer::prediction::bench_body(&bench);
+    let body = kudzu_sizer::sizing::prediction::bench_body(&bench);
     let deck = format!("* loop bench on the peaking stand-in\n.param vdd = 3.3\n.include \"{}\"\n{body}\n", root.join("tests/cases/peaking_buffer.spice").display());
     let log = common::run_ngspice("loop_peaking", "standin", &deck);
 

@@ -4,7 +4,7 @@
 
 use std::path::Path;
 
-use kudzu_sizer::prediction::{simulate, Corner, Decks};
+use kudzu_sizer::sizing::prediction::{simulate, Corner, Decks};
 
 fn decks() -> Decks {
     Decks { loop_deck: "benches/loop.sp".into(), op_deck: "checks/prediction_op.sp".into(), supply_deck: "benches/supply.sp".into() }

@@ -5,7 +5,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use kudzu_sizer::tables::{Quantity, Table, QUANTITIES};
+use kudzu_sizer::gmid::tables::{Quantity, Table, QUANTITIES};
 
 const CASES: &str = "tests/cases/tables";
 

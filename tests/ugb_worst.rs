@@ -6,7 +6,7 @@ mod common;
 
 use std::path::Path;
 
-use kudzu_sizer::prediction::{bench_body, header, Corner};
+use kudzu_sizer::sizing::prediction::{bench_body, header, Corner};
 
 const BUILD: &str = "build/dac_buffer";
 const UGB_TOLERANCE: f64 = 0.10;

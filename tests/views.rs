@@ -6,7 +6,8 @@ use std::collections::BTreeSet;
 use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary};
-use kudzu_sizer::{array, design, tiles};
+use kudzu_sizer::layout::{array, tiles};
+use kudzu_sizer::sizing::design;
 
 const SIZES: &str = "tests/cases/sizes_tiles.toml";
 
@@ -139,7 +140,7 @@ fn layout_fingers_match_the_netlist() {
     for tile in &design::load_tiles(Path::new(SIZES)).unwrap() {
         let drawn = array::draw(tile).unwrap();
         for (index, device) in array::devices(tile).iter().enumerate() {
-            let placed = drawn.placement.rows.iter().flatten().filter(|s| **s == kudzu_sizer::placement::Slot::Device(index)).count();
+            let placed = drawn.placement.rows.iter().flatten().filter(|s| **s == kudzu_sizer::layout::placement::Slot::Device(index)).count();
             assert_eq!(placed as u32, device.fingers, "{} {}", tile.name, device.name);
         }
     }
@@ -192,7 +193,7 @@ fn garbled_missing_and_wrong_inputs_fail() {
 fn tiles_keep_the_unchecked_rules() {
     for tile in &design::load_tiles(Path::new(SIZES)).unwrap() {
         let drawn = array::draw(tile).unwrap();
-        let faults = kudzu_sizer::own_rules::check(&drawn.cell);
+        let faults = kudzu_sizer::layout::own_rules::check(&drawn.cell);
         assert!(faults.is_empty(), "{}: {faults:#?}", tile.name);
     }
 }

@@ -7,7 +7,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-pub use kudzu_sizer::prediction::ngspice_errors;
+pub use kudzu_sizer::sizing::prediction::ngspice_errors;
 
 // ----------------------------------------------------------------------------
 // Netlists
@@ -38,8 +38,8 @@ pub fn wrapper(deck: &str, netlist: &Path) -> String {
     let source = Path::new(env!("CARGO_MANIFEST_DIR")).join("benches").join(deck);
     let text = std::fs::read_to_string(&source).unwrap_or_else(|e| panic!("{}: {e}", source.display()));
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
-    let header = kudzu_sizer::prediction::header(Path::new(&root), &kudzu_sizer::prediction::Corner::typical());
-    format!("* {deck} at tt, 3.3 V, 27 C\n{header}\n.include \"{}\"\n{}\n", netlist.display(), kudzu_sizer::prediction::bench_body(&text))
+    let header = kudzu_sizer::sizing::prediction::header(Path::new(&root), &kudzu_sizer::sizing::prediction::Corner::typical());
+    format!("* {deck} at tt, 3.3 V, 27 C\n{header}\n.include \"{}\"\n{}\n", netlist.display(), kudzu_sizer::sizing::prediction::bench_body(&text))
 }
 
 pub fn run_ngspice(group: &str, case: &str, text: &str) -> String {

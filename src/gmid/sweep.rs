@@ -8,8 +8,8 @@ use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
+use crate::gmid::tables::{self, Grid, Quantity, Table, QUANTITIES};
 use crate::pool;
-use crate::tables::{self, Grid, Quantity, Table, QUANTITIES};
 
 pub struct Job {
     pub device: String,

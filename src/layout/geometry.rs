@@ -2,7 +2,7 @@
 // geometry.rs      rectangles, labels and cells in nm
 // ----------------------------------------------------------------------------
 
-use crate::sky130::Layer;
+use crate::kit::Layer;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rect {

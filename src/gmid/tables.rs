@@ -9,8 +9,7 @@ use std::path::{Path, PathBuf};
 // Devices, corners and quantities
 // ----------------------------------------------------------------------------
 
-pub const DEVICES: [&str; 2] = ["nfet_g5v0d10v5", "pfet_g5v0d10v5"];
-pub const PROCESSES: [&str; 3] = ["tt", "ss", "ff"];
+pub use crate::kit::devices::{DEVICES, PROCESSES};
 pub const TEMPERATURES: [i32; 3] = [-40, 27, 125];
 
 // A table is swept at one finger width and stored per um of it.

@@ -4,7 +4,7 @@
 
 use std::ops::{Add, Div, Mul, Neg, Sub};
 
-use crate::design::Polarity;
+use crate::kit::Polarity;
 
 // ----------------------------------------------------------------------------
 // Device model

@@ -6,14 +6,14 @@ use std::fmt::Write;
 use std::path::Path;
 use std::thread;
 
-use crate::dac_buffer::{self, Aims, Figures, Knobs, Sizing, State};
-use crate::design::Design;
-use crate::model::{Env, Kit, Point, ResistorModel, Spread};
+use crate::blocks::dac_buffer::{self, Aims, Figures, Knobs, Sizing, State};
+use crate::gmid::tables::{self, TableSet, Worst};
+use crate::kit;
 use crate::pool;
 use crate::publish;
-use crate::sky130;
-use crate::spec::Limits;
-use crate::tables::{self, TableSet, Worst};
+use crate::sizing::design::Design;
+use crate::sizing::model::{Env, Kit, Point, ResistorModel, Spread};
+use crate::sizing::spec::Limits;
 
 // ----------------------------------------------------------------------------
 // Requirements
@@ -551,9 +551,9 @@ pub const KIND: &str = "analog";
 // is renamed into place, so a failed run leaves the previous outputs as they were.
 pub fn run(design_file: &Path, limits_file: &Path, tables_dir: &Path, out: &Path) -> Result<String, String> {
     let design = Design::load(design_file).map_err(|e| e.to_string())?;
-    let limits = Limits::load_served(limits_file, sky130::KIT, KIND)?;
-    let nfet = TableSet::load(tables_dir, "nfet_g5v0d10v5").map_err(|e| e.to_string())?;
-    let pfet = TableSet::load(tables_dir, "pfet_g5v0d10v5").map_err(|e| e.to_string())?;
+    let limits = Limits::load_served(limits_file, kit::KIT, KIND)?;
+    let nfet = TableSet::load(tables_dir, kit::Polarity::N.short_name()).map_err(|e| e.to_string())?;
+    let pfet = TableSet::load(tables_dir, kit::Polarity::P.short_name()).map_err(|e| e.to_string())?;
     let kit = Kit { nfet: &nfet, pfet: &pfet };
     let outcome = search(&design, &limits, limits_file, &kit)?;
 
@@ -627,8 +627,8 @@ mod tests {
             loop_sigma_v: 0.0,
             window: Vec::new(),
         };
-        let sizing = crate::dac_buffer::Sizing {
-            knobs: crate::dac_buffer::Knobs {
+        let sizing = crate::blocks::dac_buffer::Sizing {
+            knobs: crate::blocks::dac_buffer::Knobs {
                 unit_a: 0.0,
                 tail_units: 0,
                 top_units: 0,

@@ -5,9 +5,11 @@
 use std::f64::consts::PI;
 use std::fmt::Write;
 
-use crate::design::{Design, Polarity};
-use crate::model::{resistor_length, Env, ResistorModel};
-use crate::network::{Complex, Network, Oriented};
+use crate::kit::Polarity;
+use crate::kit::passives::{CAPACITOR_MODEL, MIM_F_PER_UM2, RESISTOR_MODEL};
+use crate::sizing::design::Design;
+use crate::sizing::model::{resistor_length, Env, ResistorModel};
+use crate::sizing::network::{Complex, Network, Oriented};
 
 // ----------------------------------------------------------------------------
 // Topology
@@ -97,7 +99,6 @@ pub const LOOP_SIGMA_AIM: f64 = 1.9e-3;
 pub const OUTPUT_SIGMA: f64 = 0.8e-3;
 // the least Miller capacitor, so the loop at VDD - 0.3 V keeps some compensation
 pub const MIN_MILLER_F: f64 = 0.2e-12;
-pub const MIM_F_PER_UM2: f64 = 2.0e-15;
 
 impl Sizing {
     pub fn part(&self, name: &str) -> &Part {
@@ -145,12 +146,8 @@ fn part(name: &'static str, role: &'static str, polarity: Polarity, nets: [&'sta
 // Mismatch of the class-AB loops
 // ----------------------------------------------------------------------------
 
-// Pelgrom coefficients of the thick-oxide devices, V um
 pub fn vth_coefficient(polarity: Polarity) -> f64 {
-    match polarity {
-        Polarity::N => 8.2e-3,
-        Polarity::P => 12.0e-3,
-    }
+    polarity.vth_coefficient()
 }
 
 pub fn vgs_sigma(polarity: Polarity, width: f64, length: f64) -> f64 {
@@ -423,7 +420,7 @@ fn element_index(b: &Bench, name: &str) -> usize {
 }
 
 // The follower with its loop broken at INN, which is driven
-fn open_loop(b: &Bench, solved: &Solved) -> crate::network::Linear {
+fn open_loop(b: &Bench, solved: &Solved) -> crate::sizing::network::Linear {
     let mut open = b.network.clone();
     let short = element_index(b, FEEDBACK);
     open.elements.remove(short);
@@ -926,10 +923,10 @@ pub fn netlist(s: &Sizing) -> String {
         .unwrap();
     }
     for r in &s.resistors {
-        writeln!(text, "X{} {} {} VSS sky130_fd_pr__res_xhigh_po W={} L={}", r.name, r.nets[0], r.nets[1], number(r.width), number(r.length)).unwrap();
+        writeln!(text, "X{} {} {} VSS {RESISTOR_MODEL} W={} L={}", r.name, r.nets[0], r.nets[1], number(r.width), number(r.length)).unwrap();
     }
     for c in &s.capacitors {
-        writeln!(text, "X{} {} {} sky130_fd_pr__cap_mim_m3_1 W={} L={}", c.name, c.nets[0], c.nets[1], number(c.side), number(c.side)).unwrap();
+        writeln!(text, "X{} {} {} {CAPACITOR_MODEL} W={} L={}", c.name, c.nets[0], c.nets[1], number(c.side), number(c.side)).unwrap();
     }
     writeln!(text, ".ends dac_buffer").unwrap();
     text
@@ -947,10 +944,7 @@ pub fn sizes_toml(s: &Sizing) -> String {
     writeln!(text, "# Sizing database of dac_buffer, written by `kudzu-sizer size`").unwrap();
     writeln!(text, "finger_width_um = {}\n", number(s.finger_width)).unwrap();
     for p in &s.parts {
-        let model = match p.polarity {
-            Polarity::N => "nfet_g5v0d10v5",
-            Polarity::P => "pfet_g5v0d10v5",
-        };
+        let model = p.polarity.short_name();
         writeln!(text, "[[device]]\nname    = \"{}\"\nrole    = \"{}\"\nmodel   = \"{model}\"", p.name, p.role).unwrap();
         writeln!(text, "w_um    = {}\nl_um    = {}\nfingers = {}\n", number(p.fingers as f64 * s.finger_width), number(p.length), p.fingers).unwrap();
     }

@@ -5,7 +5,7 @@
 use serde::Deserialize;
 use std::path::Path;
 
-use crate::inputs::{InputError, Source};
+use crate::sizing::inputs::{InputError, Source};
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]

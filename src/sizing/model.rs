@@ -2,9 +2,10 @@
 // model.rs         devices, resistors and capacitors at a corner
 // ----------------------------------------------------------------------------
 
-use crate::design::Polarity;
-use crate::network::{Devices, Operating};
-use crate::tables::{Quantity, Table, TableError, TableSet};
+use crate::gmid::tables::{Quantity, Table, TableError, TableSet};
+use crate::kit::Polarity;
+use crate::kit::passives;
+use crate::sizing::network::{Devices, Operating};
 
 // ----------------------------------------------------------------------------
 // Corner of the model
@@ -155,7 +156,7 @@ impl<'a> Env<'a> {
     // ------------------------------------------------------------------------
 
     pub fn sheet(&self) -> f64 {
-        2000.0 + 300.0 * self.point.res.sign()
+        passives::SHEET + passives::SHEET_SPREAD * self.point.res.sign()
     }
 
     // res_xhigh_po body and heads. The kit's model card carries tc1 and tc2,
@@ -163,10 +164,8 @@ impl<'a> Env<'a> {
     // 125 C), so the model holds the value over temperature as the simulator does.
     pub fn resistance(&self, w: f64, l: f64) -> f64 {
         let sheet = self.sheet();
-        let weff = w - 0.056 - 0.0672 * (0.69 - w).max(0.0);
-        let body = sheet * (l - 0.0592) / weff;
-        let head = 188.2 / (weff + 1.41);
-        body + 2.0 * head
+        let body = sheet * (l - passives::LENGTH_LOSS) / passives::effective_width(w);
+        body + 2.0 * passives::head(w)
     }
 
     // body and heads with the kit's tc1 and tc2 about 25 C, when asked
@@ -175,21 +174,20 @@ impl<'a> Env<'a> {
         match model {
             ResistorModel::Flat => flat,
             ResistorModel::Kit => {
-                let weff = w - 0.056 - 0.0672 * (0.69 - w).max(0.0);
-                let head = 2.0 * 188.2 / (weff + 1.41);
-                let dt = self.point.temp as f64 - 25.0;
-                let tc1 = -1.47e-3 - 5e-7 * self.sheet();
-                let body = (flat - head) * (1.0 + tc1 * dt + 2.7e-6 * dt * dt);
-                body + head * (1.0 - 4.3e-4 * dt - 1.3e-5 * dt * dt)
+                let head = 2.0 * passives::head(w);
+                let dt = self.point.temp as f64 - passives::TC_REFERENCE;
+                let tc1 = passives::body_tc1(self.sheet());
+                let body = (flat - head) * (1.0 + tc1 * dt + passives::BODY_TC2 * dt * dt);
+                body + head * (1.0 + passives::HEAD_TC1 * dt + passives::HEAD_TC2 * dt * dt)
             }
         }
     }
 
     pub fn capacitance(&self, w: f64, l: f64) -> f64 {
         let per_area = match self.point.cap {
-            Spread::High => 2.23e-15,
-            Spread::Low => 1.78e-15,
-            Spread::Typical => 2.0e-15,
+            Spread::High => passives::MIM_F_PER_UM2_HIGH,
+            Spread::Low => passives::MIM_F_PER_UM2_LOW,
+            Spread::Typical => passives::MIM_F_PER_UM2,
         };
         per_area * w * l
     }
@@ -199,26 +197,16 @@ impl<'a> Env<'a> {
 // Devices of the network solver
 // ----------------------------------------------------------------------------
 
-// Junction capacitance of a finger's diffusion per um of width, read from an
-// ngspice operating point at zero bias with 2.4 um2 and 12.8 um of edge to a
-// 6 um finger (2.906 fF nfet, 3.34 fF pfet) and scaled to the netlist's share
-// of a strip. Reverse bias only lowers it, so the model errs towards a slower loop.
+// Junction capacitance of a finger's diffusion per um of width, scaled to the
+// netlist's share of a strip. Reverse bias only lowers it, so the model errs
+// towards a slower loop.
 pub fn junction_per_um(polarity: Polarity) -> f64 {
-    let per_strip = match polarity {
-        Polarity::N => 2.906e-15 / 6.0,
-        Polarity::P => 3.34e-15 / 6.0,
-    };
-    per_strip * crate::dac_buffer::DIFFUSION_SHARE
+    polarity.junction_per_finger() / 6.0 * crate::blocks::dac_buffer::DIFFUSION_SHARE
 }
 
-// Gate overlap capacitance to each diffusion per um of width: the kit's cgdo
-// and cgdl (nfet 0.2755 and 0.0449 fF/um, pfet 0.1942 and 0.0098 fF/um). The
-// table's cgg and cgd are ngspice's intrinsic values and hold no overlap.
+// The table's cgg and cgd are ngspice's intrinsic values and hold no overlap.
 pub fn overlap_per_um(polarity: Polarity) -> f64 {
-    match polarity {
-        Polarity::N => 0.3204e-15,
-        Polarity::P => 0.2040e-15,
-    }
+    polarity.overlap_per_um()
 }
 
 impl Devices for Env<'_> {
@@ -244,10 +232,8 @@ impl Devices for Env<'_> {
 
 // length of a res_xhigh_po of width w for a value at the typical sheet
 pub fn resistor_length(w: f64, ohms: f64) -> f64 {
-    let weff = w - 0.056 - 0.0672 * (0.69 - w).max(0.0);
-    let head = 188.2 / (weff + 1.41);
-    let body = (ohms - 2.0 * head).max(0.0);
-    let l = body * weff / 2000.0 + 0.0592;
+    let body = (ohms - 2.0 * passives::head(w)).max(0.0);
+    let l = body * passives::effective_width(w) / passives::SHEET + passives::LENGTH_LOSS;
     (l * 100.0).round() / 100.0
 }
 

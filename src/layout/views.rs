@@ -11,9 +11,9 @@ use lef21::{
     LefPoint, LefPort, LefShape,
 };
 
-use crate::array::Device;
-use crate::geometry::{subtract, Cell, Rect};
-use crate::sky130::Layer;
+use crate::kit::Layer;
+use crate::layout::array::Device;
+use crate::layout::geometry::{subtract, Cell, Rect};
 
 // ----------------------------------------------------------------------------
 // GDS

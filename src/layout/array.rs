@@ -4,11 +4,12 @@
 
 use std::collections::BTreeSet;
 
-use crate::design::{Polarity, Tile};
-use crate::geometry::{Cell, Rect};
-use crate::placement::{self, Diffusion, GroupKind, Placement, Slot};
-use crate::sky130::recipe::*;
-use crate::sky130::{rule, Layer};
+use crate::kit::Polarity;
+use crate::kit::recipe::*;
+use crate::kit::{rule, Layer};
+use crate::layout::geometry::{Cell, Rect};
+use crate::layout::placement::{self, Diffusion, GroupKind, Placement, Slot};
+use crate::sizing::design::Tile;
 
 // ----------------------------------------------------------------------------
 // Device list

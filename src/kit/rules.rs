@@ -1,81 +1,6 @@
 // ----------------------------------------------------------------------------
-// sky130.rs        SKY130 layers and thick-oxide drawing rules
+// rules.rs         SKY130 thick-oxide drawing rules and recipe
 // ----------------------------------------------------------------------------
-
-// kit name of the limits files this project serves
-pub const KIT: &str = "sky130";
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
-pub enum Layer {
-    Nwell,
-    Diff,
-    Tap,
-    Poly,
-    Hvi,
-    Hvntm,
-    Nsdm,
-    Psdm,
-    Npc,
-    Licon,
-    Li1,
-    Mcon,
-    Met1,
-    Via,
-    Met2,
-    Boundary,
-}
-
-impl Layer {
-    // GDS layer and datatype of the drawing
-    pub fn gds(self) -> (i16, i16) {
-        match self {
-            Layer::Nwell => (64, 20),
-            Layer::Diff => (65, 20),
-            Layer::Tap => (65, 44),
-            Layer::Poly => (66, 20),
-            Layer::Licon => (66, 44),
-            Layer::Li1 => (67, 20),
-            Layer::Mcon => (67, 44),
-            Layer::Met1 => (68, 20),
-            Layer::Via => (68, 44),
-            Layer::Met2 => (69, 20),
-            Layer::Hvi => (75, 20),
-            Layer::Nsdm => (93, 44),
-            Layer::Psdm => (94, 20),
-            Layer::Npc => (95, 20),
-            Layer::Hvntm => (125, 20),
-            Layer::Boundary => (235, 4),
-        }
-    }
-
-    // label and pin purposes of a routing layer
-    pub fn label(self) -> Option<(i16, i16)> {
-        match self {
-            Layer::Li1 => Some((67, 5)),
-            Layer::Met1 => Some((68, 5)),
-            Layer::Met2 => Some((69, 5)),
-            _ => None,
-        }
-    }
-
-    pub fn pin(self) -> Option<(i16, i16)> {
-        match self {
-            Layer::Li1 => Some((67, 16)),
-            Layer::Met1 => Some((68, 16)),
-            Layer::Met2 => Some((69, 16)),
-            _ => None,
-        }
-    }
-
-    pub fn lef_name(self) -> Option<&'static str> {
-        match self {
-            Layer::Li1 => Some("li1"),
-            Layer::Met1 => Some("met1"),
-            Layer::Met2 => Some("met2"),
-            _ => None,
-        }
-    }
-}
 
 // ----------------------------------------------------------------------------
 // Kit rules, nm
@@ -118,6 +43,9 @@ pub mod rule {
     pub const IMPLANT_AROUND_DIFF: i64 = 125; // nsd.5a, psd.5a
     pub const HVNTM_AROUND_NDIFF: i64 = 185; // hvntm.3
     pub const NWELL_AROUND_MV_TAP: i64 = 330; // diff/tap.19
+    pub const HVI_AROUND_DIFF: i64 = 180; // hvdifftap.22
+    pub const HVNTM_TO_PTAP: i64 = 185; // hvntm.5, hvntm.6a
+    pub const IMPLANT_TO_OTHER_DIFF: i64 = 130; // nsd.7, psd.7
     pub const TAP_REACH: i64 = 15_000; // LU.2, LU.3
 }
 

@@ -6,15 +6,9 @@
 // KLayout deck has no enclosure rules for these layers, so a tile could break
 // them and still pass sign-off. Values are the kit's published rules.
 
-use crate::geometry::{subtract, Cell, Rect};
-use crate::sky130::Layer;
-
-pub const HVI_AROUND_DIFF: i64 = 180; // hvdifftap.22
-pub const HVNTM_AROUND_NDIFF: i64 = 185; // hvntm.3
-pub const HVNTM_TO_PTAP: i64 = 185; // hvntm.5, hvntm.6a
-pub const IMPLANT_AROUND_DIFF: i64 = 125; // nsd.5a, psd.5a
-pub const IMPLANT_TO_OTHER_DIFF: i64 = 130; // nsd.7, psd.7
-pub const NPC_AROUND_POLY_LICON: i64 = 100; // licon.15
+use crate::kit::Layer;
+use crate::kit::rule::{HVI_AROUND_DIFF, HVNTM_AROUND_NDIFF, HVNTM_TO_PTAP, IMPLANT_AROUND_DIFF, IMPLANT_TO_OTHER_DIFF, NPC_AROUND_LICON as NPC_AROUND_POLY_LICON};
+use crate::layout::geometry::{subtract, Cell, Rect};
 
 // ----------------------------------------------------------------------------
 // Geometry

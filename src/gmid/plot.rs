@@ -4,9 +4,9 @@
 
 use std::path::Path;
 
-use crate::chart::{self, Axis, Chart, Series};
+use crate::gmid::chart::{self, Axis, Chart, Series};
+use crate::gmid::tables::{self, Quantity, Table};
 use crate::publish;
-use crate::tables::{self, Quantity, Table};
 
 pub const CHART_VDS: f64 = 1.65;
 pub const CHART_VSB: f64 = 0.0;

@@ -5,10 +5,12 @@
 use serde::Deserialize;
 use std::path::Path;
 
-use crate::inputs::{plain_name, Source};
-use crate::placement::{self, GroupKind};
+use crate::kit::Polarity;
+use crate::kit::devices::{MIN_LENGTH_NM, MIN_WIDTH_NM};
+use crate::layout::placement::{self, GroupKind};
+use crate::sizing::inputs::{plain_name, Source};
 
-pub use crate::inputs::InputError as DesignError;
+pub use crate::sizing::inputs::InputError as DesignError;
 
 const GRID_NM: i64 = 5;
 
@@ -89,7 +91,7 @@ impl Design {
         if design.topology != "class_ab_buffer" {
             return Err(fail("", "topology", format!("unknown topology '{}'", design.topology)));
         }
-        if to_grid(design.finger_width_um).filter(|w| *w >= 420).is_none() {
+        if to_grid(design.finger_width_um).filter(|w| *w >= MIN_WIDTH_NM).is_none() {
             return Err(fail("", "finger_width_um", format!("{} um is not a width of 0.42 um or more on the 5 nm grid", design.finger_width_um)));
         }
         if !(design.load.capacitance_pf > 0.0) {
@@ -184,28 +186,6 @@ pub struct Sizes {
 // Tiles from the sizing database
 // ----------------------------------------------------------------------------
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Polarity {
-    N,
-    P,
-}
-
-impl Polarity {
-    pub fn model(self) -> &'static str {
-        match self {
-            Polarity::N => "sky130_fd_pr__nfet_g5v0d10v5",
-            Polarity::P => "sky130_fd_pr__pfet_g5v0d10v5",
-        }
-    }
-
-    pub fn rail(self) -> &'static str {
-        match self {
-            Polarity::N => "VSS",
-            Polarity::P => "VDD",
-        }
-    }
-}
-
 #[derive(Clone, Debug)]
 pub struct Tile {
     pub name: String,
@@ -217,12 +197,10 @@ pub struct Tile {
     pub fingers: Vec<u32>,
 }
 
-const MIN_LENGTH_NM: i64 = 500;
-
 pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
     let source = Source::read(path)?;
     let sizes: Sizes = source.parse()?;
-    let finger_width_nm = to_grid(sizes.finger_width_um).filter(|w| *w >= 420).ok_or_else(|| {
+    let finger_width_nm = to_grid(sizes.finger_width_um).filter(|w| *w >= MIN_WIDTH_NM).ok_or_else(|| {
         source.key_error("", "finger_width_um", format!("{} um is not a width of 0.42 um or more on the 5 nm grid", sizes.finger_width_um))
     })?;
 
@@ -254,11 +232,8 @@ pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
         }
         let device_error = |d: usize, key: &str, message: String| source.entry_error("device", d, &sizes.device[d].name, key, message);
         let (first_index, first) = members[0];
-        let polarity = match first.model.as_str() {
-            "nfet_g5v0d10v5" => Polarity::N,
-            "pfet_g5v0d10v5" => Polarity::P,
-            other => return Err(device_error(first_index, "model", format!("unknown device '{other}'"))),
-        };
+        let polarity = Polarity::from_short_name(&first.model)
+            .ok_or_else(|| device_error(first_index, "model", format!("unknown device '{}'", first.model)))?;
         let length_nm = to_grid(first.l_um)
             .filter(|l| *l >= MIN_LENGTH_NM)
             .ok_or_else(|| device_error(first_index, "l_um", format!("{} um is not a length of 0.5 um or more on the 5 nm grid", first.l_um)))?;

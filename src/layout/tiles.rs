@@ -5,9 +5,9 @@
 use std::fs;
 use std::path::Path;
 
-use crate::array;
-use crate::design::{self, Tile};
-use crate::views;
+use crate::layout::array;
+use crate::layout::views;
+use crate::sizing::design::{self, Tile};
 
 pub struct TileViews {
     pub name: String,

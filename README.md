@@ -54,7 +54,7 @@ built yet.
 
 The crates are gds21 0.2 and lef21 0.2 from crates.io, the newest releases that are
 not pre-releases. lef21 0.2 writes a semicolon after the macro name, which LEF does not
-allow and its own reader refuses, so `src/views.rs` takes it off.
+allow and its own reader refuses, so `src/layout/views.rs` takes it off.
 
 ## 3 Buffer sizing
 
@@ -153,7 +153,11 @@ from the top of the VGS axis down to the first peak of gm/ID. The design charts 
 
 | Folder | Contents |
 | --- | --- |
-| `src/` | design file reader, placement, SKY130 rules, array compiler, view writers |
+| `src/kit/` | every SKY130 fact: layers, rules, device models, passives, corners |
+| `src/gmid/` | table sweeps, lookups and charts |
+| `src/sizing/` | design and limits files, device model, network solver, search, prediction |
+| `src/blocks/` | one module for each block (`dac_buffer`) |
+| `src/layout/` | geometry, placement, arrays, tiles and views |
 | `designs/` | design files |
 | `benches/` | ngspice testbenches and the table sweep deck |
 | `checks/` | decks of the project's own checks |
