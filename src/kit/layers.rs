@@ -19,6 +19,13 @@ pub enum Layer {
     Met1,
     Via,
     Met2,
+    Via2,
+    Met3,
+    Via3,
+    Met4,
+    Capm,
+    Rpm,
+    PolyRes,
     Boundary,
 }
 
@@ -36,6 +43,13 @@ impl Layer {
             Layer::Met1 => (68, 20),
             Layer::Via => (68, 44),
             Layer::Met2 => (69, 20),
+            Layer::Via2 => (69, 44),
+            Layer::Met3 => (70, 20),
+            Layer::Via3 => (70, 44),
+            Layer::Met4 => (71, 20),
+            Layer::Capm => (89, 44),
+            Layer::Rpm => (86, 20),
+            Layer::PolyRes => (66, 13),
             Layer::Hvi => (75, 20),
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
@@ -51,6 +65,8 @@ impl Layer {
             Layer::Li1 => Some((67, 5)),
             Layer::Met1 => Some((68, 5)),
             Layer::Met2 => Some((69, 5)),
+            Layer::Met3 => Some((70, 5)),
+            Layer::Met4 => Some((71, 5)),
             _ => None,
         }
     }
@@ -60,6 +76,8 @@ impl Layer {
             Layer::Li1 => Some((67, 16)),
             Layer::Met1 => Some((68, 16)),
             Layer::Met2 => Some((69, 16)),
+            Layer::Met3 => Some((70, 16)),
+            Layer::Met4 => Some((71, 16)),
             _ => None,
         }
     }
@@ -69,6 +87,8 @@ impl Layer {
             Layer::Li1 => Some("li1"),
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
+            Layer::Met4 => Some("met4"),
             _ => None,
         }
     }
