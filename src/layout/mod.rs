@@ -4,7 +4,9 @@
 
 pub mod array;
 pub mod geometry;
+pub mod netlist;
 pub mod own_rules;
 pub mod placement;
 pub mod tiles;
+pub mod union;
 pub mod views;
