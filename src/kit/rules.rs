@@ -39,6 +39,20 @@ pub mod rule {
     pub const VIA: i64 = 150; // via.1a
     pub const MET_AROUND_VIA: i64 = 85; // via.5a, m2.5
 
+    // met2, via2 and met3
+    pub const MET2_WIDTH: i64 = 140; // m2.1
+    pub const MET2_SPACE: i64 = 140; // m2.2
+    pub const MET2_AREA: i64 = 67_600; // m2.6, nm2
+    pub const VIA2: i64 = 200; // via2.1a
+    pub const VIA2_SPACE: i64 = 200; // via2.2
+    pub const MET2_AROUND_VIA2: i64 = 40; // via2.4
+    pub const MET2_AROUND_VIA2_ADJACENT: i64 = 85; // via2.4a, on one of two adjacent sides
+    pub const MET3_AROUND_VIA2: i64 = 65; // m3.4
+    pub const MET3_WIDTH: i64 = 300; // m3.1
+    pub const MET3_SPACE: i64 = 300; // m3.2
+    pub const MET3_WIDE_SPACE: i64 = 400; // m3.3c, m3.3d, metal over 3 um wide
+    pub const MET3_AREA: i64 = 240_000; // m3.6, nm2
+
     // implants and wells
     pub const IMPLANT_AROUND_DIFF: i64 = 125; // nsd.5a, psd.5a
     pub const HVNTM_AROUND_NDIFF: i64 = 185; // hvntm.3
@@ -47,6 +61,15 @@ pub mod rule {
     pub const HVNTM_TO_PTAP: i64 = 185; // hvntm.5, hvntm.6a
     pub const IMPLANT_TO_OTHER_DIFF: i64 = 130; // nsd.7, psd.7
     pub const TAP_REACH: i64 = 15_000; // LU.2, LU.3
+
+    // between neighbouring tiles
+    pub const TAP_SPACE: i64 = 270; // difftap.3
+    pub const NWELL_TO_MV_NDIFF: i64 = 430; // hvdifftap.18
+    pub const NWELL_TO_MV_PTAP: i64 = 430; // hvdifftap.20
+    pub const WELL_DIFF_TO_PTAP: i64 = 760; // hvdifftap.20 with hvdifftap.19, as Magic checks it
+    pub const MV_NWELL_SPACE: i64 = 2_000; // hvnwell.8
+    pub const HVI_SPACE: i64 = 700; // hvi.5
+    pub const HVNTM_SPACE: i64 = 700; // hvntm.2
 }
 
 // ----------------------------------------------------------------------------
@@ -84,6 +107,13 @@ pub mod recipe {
     pub const STRIP_GAP: i64 = 400;
     pub const RING_LICON_PITCH: i64 = 510;
     pub const EDGE: i64 = 400;
+
+    // routing channel, one vertical met3 track per net
+    pub const CHANNEL_TRACK: i64 = 400;
+    pub const CHANNEL_PITCH: i64 = 800;
+    pub const CHANNEL_EDGE: i64 = 400;
+    pub const CHANNEL_TRACK_LENGTH: i64 = 600;
+    pub const LANDING: i64 = 400;
 }
 
 #[cfg(test)]
@@ -122,5 +152,31 @@ mod tests {
         assert!(MV_DIFF_SPACE <= ROW_GAP + 2 * POLY_END);
         assert!(POLY_SPACE <= CONTACT_GAP && LI_WIDTH <= GATE_PAD);
         assert!(NWELL_AROUND_MV_TAP <= EDGE);
+    }
+
+    #[test]
+    fn channel_grid_meets_the_rules() {
+        // met3 track and its via2
+        assert!(CHANNEL_TRACK >= MET3_WIDTH);
+        assert!(CHANNEL_TRACK >= VIA2 + 2 * MET3_AROUND_VIA2);
+        assert!(CHANNEL_PITCH - CHANNEL_TRACK >= MET3_SPACE);
+        assert!(CHANNEL_PITCH - CHANNEL_TRACK >= MET3_WIDE_SPACE);
+        assert!(CHANNEL_TRACK * CHANNEL_TRACK_LENGTH >= MET3_AREA);
+        assert!(CHANNEL_TRACK_LENGTH >= VIA2 + 2 * MET3_AROUND_VIA2);
+
+        // met2 landing across the track and along the run
+        assert!(CHANNEL_TRACK >= VIA2 + 2 * MET2_AROUND_VIA2_ADJACENT);
+        assert!(LANDING >= VIA2 + 2 * MET2_AROUND_VIA2_ADJACENT);
+        assert!(TRACK >= VIA2 + 2 * MET2_AROUND_VIA2);
+        assert!(LANDING >= MET2_WIDTH && CHANNEL_TRACK * LANDING >= MET2_AREA);
+
+        // port pin at the column edge
+        assert!(CHANNEL_EDGE >= MET2_WIDTH);
+
+        // every value and every half used for centring on the grid
+        for value in [CHANNEL_TRACK, CHANNEL_PITCH, CHANNEL_EDGE, CHANNEL_TRACK_LENGTH, LANDING, VIA2] {
+            assert_eq!(value % GRID, 0);
+            assert_eq!((value / 2) % GRID, 0);
+        }
     }
 }

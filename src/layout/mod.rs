@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 
 pub mod array;
+pub mod column;
 pub mod geometry;
 pub mod own_rules;
 pub mod placement;

@@ -4,10 +4,16 @@
 
 // Magic reads no drawn hvntm or npc and takes hvi only as a qualifier, and the
 // KLayout deck has no enclosure rules for these layers, so a tile could break
-// them and still pass sign-off. Values are the kit's published rules.
+// them and still pass sign-off. Magic also spaces a thick-oxide P+ tap or N+
+// diffusion from the n-well by the thin-oxide values (0.13 and 0.34 um), so
+// stacked tiles are held to hvdifftap.18 and .20 here. Values are the kit's
+// published rules.
 
 use crate::kit::Layer;
-use crate::kit::rule::{HVI_AROUND_DIFF, HVNTM_AROUND_NDIFF, HVNTM_TO_PTAP, IMPLANT_AROUND_DIFF, IMPLANT_TO_OTHER_DIFF, NPC_AROUND_LICON as NPC_AROUND_POLY_LICON};
+use crate::kit::rule::{
+    HVI_AROUND_DIFF, HVNTM_AROUND_NDIFF, HVNTM_TO_PTAP, IMPLANT_AROUND_DIFF, IMPLANT_TO_OTHER_DIFF, NPC_AROUND_LICON as NPC_AROUND_POLY_LICON, NWELL_TO_MV_NDIFF,
+    NWELL_TO_MV_PTAP,
+};
 use crate::layout::geometry::{subtract, Cell, Rect};
 
 // ----------------------------------------------------------------------------
@@ -121,6 +127,8 @@ pub fn check(cell: &Cell) -> Vec<String> {
     faults.extend(spacing(&nsdm, &p_diff, IMPLANT_TO_OTHER_DIFF, "nsdm and P+ diffusion"));
     faults.extend(spacing(&psdm, &n_tap, IMPLANT_TO_OTHER_DIFF, "psdm and N+ tap"));
     faults.extend(spacing(&psdm, &n_diff, IMPLANT_TO_OTHER_DIFF, "psdm and N+ diffusion"));
+    faults.extend(spacing(&nwell, &p_tap, NWELL_TO_MV_PTAP, "nwell and P+ tap"));
+    faults.extend(spacing(&nwell, &n_diff, NWELL_TO_MV_NDIFF, "nwell and N+ diffusion"));
     faults
 }
 
@@ -182,6 +190,25 @@ mod tests {
         cell.add(Layer::Npc, contact.grow(100));
         cell.add(Layer::Li1, contact.grow_xy(0, 80));
         assert_eq!(check(&cell), Vec::<String>::new());
+    }
+
+    // an n-well beside the P+ tap and N+ diffusion of nmos(), at a gap from each
+    fn beside_well(tap_gap: i64, diff_gap: i64) -> Cell {
+        let mut cell = nmos(180, 185, 125, 370);
+        let (tap, diff) = (Rect::new(2370, 0, 2670, 1000), Rect::new(0, 0, 2000, 1000));
+        cell.add(Layer::Nwell, Rect::new(tap.x1 + tap_gap, 0, tap.x1 + tap_gap + 1000, 1000));
+        cell.add(Layer::Nwell, Rect::new(0, diff.y1 + diff_gap, 2000, diff.y1 + diff_gap + 1000));
+        cell.add(Layer::Hvi, Rect::new(0, 0, 5000, 3000));
+        cell
+    }
+
+    #[test]
+    fn well_spacing_at_and_past_the_limit() {
+        assert_eq!(check(&beside_well(430, 430)), Vec::<String>::new());
+        let tap = check(&beside_well(425, 430));
+        assert!(tap.len() == 1 && tap[0].contains("nwell and P+ tap"), "{tap:?}");
+        let diff = check(&beside_well(430, 425));
+        assert!(diff.len() == 1 && diff[0].contains("nwell and N+ diffusion"), "{diff:?}");
     }
 
     #[test]

@@ -121,7 +121,7 @@ pub fn lef_library(cell: &Cell, supplies: &[&str]) -> LefLibrary {
         });
     }
 
-    // li1 and met1 wholly blocked; met2 as drawn, less the pins
+    // li1 and met1 wholly blocked
     let whole = cell.boundary;
     for layer in [Layer::Li1, Layer::Met1] {
         m.obs.push(LefLayerGeometries {
@@ -130,18 +130,21 @@ pub fn lef_library(cell: &Cell, supplies: &[&str]) -> LefLibrary {
             ..Default::default()
         });
     }
-    let mut met2: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Met2).map(|s| s.rect).collect();
-    for pin in &cell.pins {
-        met2 = met2.iter().flat_map(|r| subtract(r, &pin.rect)).collect();
-    }
-    met2.sort_by_key(|r| (r.y0, r.x0, r.y1, r.x1));
-    met2.dedup();
-    if !met2.is_empty() {
-        m.obs.push(LefLayerGeometries {
-            layer_name: "met2".into(),
-            geometries: met2.iter().map(lef_rect).collect(),
-            ..Default::default()
-        });
+    // routing layers as drawn, less the pins
+    for layer in [Layer::Met2, Layer::Met3] {
+        let mut drawn: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect();
+        for pin in cell.pins.iter().filter(|p| p.layer == layer) {
+            drawn = drawn.iter().flat_map(|r| subtract(r, &pin.rect)).collect();
+        }
+        drawn.sort_by_key(|r| (r.y0, r.x0, r.y1, r.x1));
+        drawn.dedup();
+        if !drawn.is_empty() {
+            m.obs.push(LefLayerGeometries {
+                layer_name: layer.lef_name().unwrap().into(),
+                geometries: drawn.iter().map(lef_rect).collect(),
+                ..Default::default()
+            });
+        }
     }
 
     let mut library = LefLibrary::new();
@@ -192,4 +195,55 @@ pub fn spice_subckt(name: &str, ports: &[String], devices: &[Device]) -> String 
     }
     writeln!(text, ".ends {name}").unwrap();
     text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn nm(value: &LefDecimal) -> i64 {
+        (value.to_string().parse::<f64>().unwrap() * 1000.0).round() as i64
+    }
+
+    fn obs(cell: &Cell) -> Vec<(String, Vec<Rect>)> {
+        let mut found = Vec::new();
+        for layer in &lef_library(cell, &[]).macros[0].obs {
+            let mut rects = Vec::new();
+            for geometry in &layer.geometries {
+                match geometry {
+                    LefGeometry::Shape(LefShape::Rect(a, b)) => rects.push(Rect::new(nm(&a.x), nm(&a.y), nm(&b.x), nm(&b.y))),
+                    other => panic!("unexpected obstruction {other:?}"),
+                }
+            }
+            found.push((layer.layer_name.clone(), rects));
+        }
+        found
+    }
+
+    #[test]
+    fn obstructions_hold_met2_and_met3_less_the_pins() {
+        let mut cell = Cell::new("case");
+        cell.boundary = Rect::new(0, 0, 4000, 3000);
+        cell.add(Layer::Met2, Rect::new(0, 1000, 3000, 1400));
+        cell.add(Layer::Met3, Rect::new(400, 200, 800, 2800));
+        cell.pin("A", Layer::Met2, Rect::new(0, 1000, 400, 1400));
+        let found = obs(&cell);
+        let layers: Vec<&str> = found.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(layers, vec!["li1", "met1", "met2", "met3"]);
+        assert_eq!(found[2].1, vec![Rect::new(400, 1000, 3000, 1400)]);
+        assert_eq!(found[3].1, vec![Rect::new(400, 200, 800, 2800)]);
+    }
+
+    #[test]
+    fn a_met2_pin_leaves_met3_whole() {
+        let mut cell = Cell::new("case");
+        cell.boundary = Rect::new(0, 0, 4000, 3000);
+        cell.add(Layer::Met2, Rect::new(0, 1000, 400, 1400));
+        cell.add(Layer::Met3, Rect::new(0, 1000, 800, 1600));
+        cell.pin("A", Layer::Met2, Rect::new(0, 1000, 400, 1400));
+        let found = obs(&cell);
+        let layers: Vec<&str> = found.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(layers, vec!["li1", "met1", "met3"], "the met2 is all pin");
+        assert_eq!(found[2].1, vec![Rect::new(0, 1000, 800, 1600)]);
+    }
 }
