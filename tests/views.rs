@@ -7,13 +7,52 @@ use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary};
 use kudzu_sizer::layout::{array, tiles};
-use kudzu_sizer::sizing::design;
+use kudzu_sizer::sizing::design::{self, ArrayTile, Tile};
 
 const SIZES: &str = "tests/cases/sizes_tiles.toml";
+const MILLER: &str = "tests/cases/sizes_miller.toml";
 
 fn buffer_views() -> Vec<tiles::TileViews> {
     let tiles = design::load_tiles(Path::new(SIZES)).unwrap();
     tiles::build(&tiles).unwrap()
+}
+
+fn miller_view() -> tiles::TileViews {
+    let tiles = design::load_tiles(Path::new(MILLER)).unwrap();
+    let mut views = tiles::build(&tiles).unwrap();
+    assert_eq!(views.len(), 1);
+    views.remove(0)
+}
+
+fn array_tiles() -> Vec<ArrayTile> {
+    design::load_tiles(Path::new(SIZES))
+        .unwrap()
+        .into_iter()
+        .map(|tile| match tile {
+            Tile::Array(tile) => tile,
+            other => panic!("{} is no MOS array", other.name()),
+        })
+        .collect()
+}
+
+fn gds_layers_and_labels(view: &tiles::TileViews) -> (BTreeSet<(i16, i16)>, BTreeSet<(String, i16, i16)>) {
+    let library = GdsLibrary::from_bytes(view.gds.clone()).unwrap();
+    let cells: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+    assert_eq!(cells, vec![view.name.as_str()]);
+    let mut layers = BTreeSet::new();
+    let mut labels = BTreeSet::new();
+    for element in &library.structs[0].elems {
+        match element {
+            GdsElement::GdsBoundary(b) => {
+                layers.insert((b.layer, b.datatype));
+            }
+            GdsElement::GdsTextElem(t) => {
+                labels.insert((t.string.clone(), t.layer, t.texttype));
+            }
+            other => panic!("unexpected element {other:?}"),
+        }
+    }
+    (layers, labels)
 }
 
 fn parse_lef(name: &str, text: &str) -> Result<lef21::LefLibrary, String> {
@@ -137,7 +176,7 @@ fn netlist_comes_from_the_device_list() {
 
 #[test]
 fn layout_fingers_match_the_netlist() {
-    for tile in &design::load_tiles(Path::new(SIZES)).unwrap() {
+    for tile in &array_tiles() {
         let drawn = array::draw(tile).unwrap();
         for (index, device) in array::devices(tile).iter().enumerate() {
             let placed = drawn.placement.rows.iter().flatten().filter(|s| **s == kudzu_sizer::layout::placement::Slot::Device(index)).count();
@@ -191,9 +230,71 @@ fn garbled_missing_and_wrong_inputs_fail() {
 
 #[test]
 fn tiles_keep_the_unchecked_rules() {
-    for tile in &design::load_tiles(Path::new(SIZES)).unwrap() {
+    for tile in &array_tiles() {
         let drawn = array::draw(tile).unwrap();
         let faults = kudzu_sizer::layout::own_rules::check(&drawn.cell);
         assert!(faults.is_empty(), "{}: {faults:#?}", tile.name);
     }
+}
+
+// ----------------------------------------------------------------------------
+// Miller tile
+// ----------------------------------------------------------------------------
+
+#[test]
+fn miller_gds_holds_plates_vias_and_labels() {
+    let view = miller_view();
+    let (layers, labels) = gds_layers_and_labels(&view);
+    let want = BTreeSet::from([(69, 20), (69, 16), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44), (235, 4)]);
+    assert_eq!(layers, want);
+    let names: BTreeSet<(String, i16, i16)> = ["fp2", "fn2", "OUT"].iter().map(|n| (n.to_string(), 69, 5)).collect();
+    assert_eq!(labels, names);
+}
+
+#[test]
+fn miller_lef_blocks_every_upper_metal() {
+    let view = miller_view();
+    let library = parse_lef(&view.name, &view.lef).unwrap();
+    let m = &library.macros[0];
+    assert!(matches!(m.class, Some(lef21::LefMacroClass::Block { .. })));
+    let pins: BTreeSet<&str> = m.pins.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(pins, BTreeSet::from(["fp2", "fn2", "OUT"]));
+    for pin in &m.pins {
+        let layers: Vec<&str> = pin.ports.iter().flat_map(|p| p.layers.iter().map(|l| l.layer_name.as_str())).collect();
+        assert_eq!(layers, vec!["met2"], "pin {}", pin.name);
+    }
+    let obs: BTreeSet<&str> = m.obs.iter().map(|o| o.layer_name.as_str()).collect();
+    assert_eq!(obs, BTreeSet::from(["met2", "met3", "met4"]));
+    let (w, h) = m.size.unwrap();
+    let area: f64 = (w * h).to_string().parse().unwrap();
+    assert!((area - view.area_um2).abs() < 0.01, "{area} {}", view.area_um2);
+}
+
+#[test]
+fn miller_netlist_keeps_the_buffer_names_and_nets() {
+    let view = miller_view();
+    assert!(view.spice.contains(".subckt miller fp2 fn2 OUT\n"), "{}", view.spice);
+    assert!(view.spice.contains("Xccp fp2 OUT sky130_fd_pr__cap_mim_m3_1 W=13.66 L=13.66\n"), "{}", view.spice);
+    assert!(view.spice.contains("Xccn fn2 OUT sky130_fd_pr__cap_mim_m3_1 W=34.76 L=34.76\n"), "{}", view.spice);
+}
+
+#[test]
+fn plate_side_at_the_least_loads_and_under_it_fails() {
+    assert!(design::load_tiles(Path::new("tests/cases/sizes_miller_least_plate.toml")).is_ok());
+    let message = tiles_error("sizes_miller_small_plate");
+    assert!(message.contains("sizes_miller_small_plate.toml:11: capacitor 'ccp', key 'w_um'"), "{message}");
+}
+
+#[test]
+fn wrong_miller_inputs_fail() {
+    let missing = tiles_error("sizes_miller_missing_nets");
+    assert!(missing.contains("nets"), "{missing}");
+    let short = tiles_error("sizes_miller_one_net");
+    assert!(short.contains("sizes_miller_one_net.toml") && short.contains("nets"), "{short}");
+    let split = tiles_error("sizes_miller_split_output");
+    assert!(split.contains("tile 'miller', key 'devices'") && split.contains("not one net"), "{split}");
+    let model = tiles_error("sizes_miller_wrong_model");
+    assert!(model.contains("capacitor 'ccn', key 'model'") && model.contains("cap_nokit"), "{model}");
+    let absent = tiles_error("sizes_miller_no_capacitor");
+    assert!(absent.contains("no capacitor 'ccx'"), "{absent}");
 }

@@ -6,7 +6,7 @@ use std::f64::consts::PI;
 use std::fmt::Write;
 
 use crate::kit::Polarity;
-use crate::kit::passives::{CAPACITOR_MODEL, MIM_F_PER_UM2, RESISTOR_MODEL};
+use crate::kit::passives::{CAPACITOR_MODEL, CAPACITOR_SHORT_NAME, MIM_F_PER_UM2, RESISTOR_MODEL};
 use crate::sizing::design::Design;
 use crate::sizing::model::{resistor_length, Env, ResistorModel};
 use crate::sizing::network::{Complex, Network, Oriented};
@@ -932,11 +932,12 @@ pub fn netlist(s: &Sizing) -> String {
     text
 }
 
-// the matched tiles the array compiler draws
-pub const TILES: [(&str, &str, [&str; 2]); 3] = [
+// the tiles the array compiler draws, MOS arrays and the Miller plates
+pub const TILES: [(&str, &str, [&str; 2]); 4] = [
     ("nmos_pair", "pair", ["mnip", "mnin"]),
     ("pmos_pair", "pair", ["mpip", "mpin"]),
     ("pmos_mirror", "mirror", ["mp1", "mp2"]),
+    ("miller", "miller", ["ccp", "ccn"]),
 ];
 
 pub fn sizes_toml(s: &Sizing) -> String {
@@ -950,10 +951,12 @@ pub fn sizes_toml(s: &Sizing) -> String {
     }
     for r in &s.resistors {
         writeln!(text, "[[resistor]]\nname  = \"{}\"\nrole  = \"{}\"\nmodel = \"res_xhigh_po\"", r.name, r.role).unwrap();
+        writeln!(text, "nets  = [\"{}\", \"{}\"]", r.nets[0], r.nets[1]).unwrap();
         writeln!(text, "w_um  = {}\nl_um  = {}\nvalue = {:.1}\n", number(r.width), number(r.length), r.ohms).unwrap();
     }
     for c in &s.capacitors {
-        writeln!(text, "[[capacitor]]\nname  = \"{}\"\nrole  = \"{}\"\nmodel = \"cap_mim_m3_1\"", c.name, c.role).unwrap();
+        writeln!(text, "[[capacitor]]\nname  = \"{}\"\nrole  = \"{}\"\nmodel = \"{CAPACITOR_SHORT_NAME}\"", c.name, c.role).unwrap();
+        writeln!(text, "nets  = [\"{}\", \"{}\"]", c.nets[0], c.nets[1]).unwrap();
         writeln!(text, "w_um  = {}\nl_um  = {}\nvalue = {:.4e}\n", number(c.side), number(c.side), c.farads).unwrap();
     }
     for (name, kind, devices) in TILES {

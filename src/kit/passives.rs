@@ -4,6 +4,7 @@
 
 pub const RESISTOR_MODEL: &str = "sky130_fd_pr__res_xhigh_po";
 pub const CAPACITOR_MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
+pub const CAPACITOR_SHORT_NAME: &str = "cap_mim_m3_1";
 
 // ----------------------------------------------------------------------------
 // res_xhigh_po

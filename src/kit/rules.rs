@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// rules.rs         SKY130 thick-oxide drawing rules and recipe
+// rules.rs         SKY130 drawing rules and recipe
 // ----------------------------------------------------------------------------
 
 // ----------------------------------------------------------------------------
@@ -47,6 +47,45 @@ pub mod rule {
     pub const HVNTM_TO_PTAP: i64 = 185; // hvntm.5, hvntm.6a
     pub const IMPLANT_TO_OTHER_DIFF: i64 = 130; // nsd.7, psd.7
     pub const TAP_REACH: i64 = 15_000; // LU.2, LU.3
+
+    // via2, every cut exactly this square
+    pub const VIA2: i64 = 200; // via2.1a
+    pub const VIA2_SPACE: i64 = 200; // via2.2
+    pub const MET2_AROUND_VIA2: i64 = 40; // via2.4
+    pub const MET2_AROUND_VIA2_ADJACENT: i64 = 85; // via2.5
+    pub const MET3_AROUND_VIA2: i64 = 65; // m3.4
+
+    // met3
+    pub const MET3_WIDTH: i64 = 300; // m3.1
+    pub const MET3_SPACE: i64 = 300; // m3.2
+    pub const MET3_WIDE_SPACE: i64 = 400; // m3.3c, m3.3d
+    pub const MET3_AREA: i64 = 240_000; // m3.6, nm2
+
+    // via3, every cut exactly this square
+    pub const VIA3: i64 = 200; // via3.1
+    pub const VIA3_SPACE: i64 = 200; // via3.2
+    pub const MET3_AROUND_VIA3: i64 = 60; // via3.4
+    pub const MET3_AROUND_VIA3_ADJACENT: i64 = 90; // via3.5
+    pub const MET4_AROUND_VIA3: i64 = 65; // m4.3
+
+    // met4
+    pub const MET4_WIDTH: i64 = 300; // m4.1
+    pub const MET4_SPACE: i64 = 300; // m4.2
+    pub const MET4_WIDE_SPACE: i64 = 400; // m4.5a, m4.5b
+    pub const MET4_AREA: i64 = 240_000; // m4.4a, nm2
+
+    // cap_mim_m3_1
+    pub const CAPM_WIDTH: i64 = 1000; // capm.1
+    pub const CAPM_SPACE: i64 = 840; // capm.2a
+    pub const BOTTOM_PLATE_SPACE: i64 = 1200; // capm.2b, between capm grown by capm.3
+    pub const MET3_AROUND_CAPM: i64 = 140; // capm.3
+    pub const CAPM_AROUND_VIA3: i64 = 140; // capm.4
+    pub const CAPM_TO_VIA3: i64 = 140; // capm.5
+    pub const CAPM_TO_VIA2: i64 = 140; // capm.8
+    pub const CAPM_TO_MET3: i64 = 500; // capm.11
+    // Magic's deck holds other met3 1.34 um off capm under capm.11, which is
+    // capm.2b plus capm.3, so that sum is the distance to keep.
+    pub const CAPM_TO_OTHER_MET3: i64 = BOTTOM_PLATE_SPACE + MET3_AROUND_CAPM;
 }
 
 // ----------------------------------------------------------------------------
@@ -84,6 +123,30 @@ pub mod recipe {
     pub const STRIP_GAP: i64 = 400;
     pub const RING_LICON_PITCH: i64 = 510;
     pub const EDGE: i64 = 400;
+
+    // upper vias in arrays
+    pub const VIA2_PITCH: i64 = 400;
+    pub const VIA3_PITCH: i64 = 400;
+    pub const LIP_VIA2_PITCH: i64 = 800;
+
+    // MIM plates
+    pub const TOP_CONTACT_INSET: i64 = 200;
+    pub const PLATE_MARGIN: i64 = 500;
+    pub const PLATE_LIP: i64 = 1000;
+    pub const LIP_VIA2_FROM_EDGE: i64 = 300;
+    pub const SPINE: i64 = 400;
+    pub const PLATE_GAP: i64 = 2000;
+
+    // top-plate landing: met4 arm onto a met3 island
+    pub const ISLAND_WIDTH: i64 = 2000;
+    pub const ISLAND_HEIGHT: i64 = 1000;
+    pub const ISLAND_GAP: i64 = 1000;
+    pub const ISLAND_VIA_INSET: i64 = 200;
+    pub const ARM: i64 = 1000;
+
+    // met2 ports and the tile's clear border
+    pub const PIN_LENGTH: i64 = 1000;
+    pub const PLATE_EDGE: i64 = 1000;
 }
 
 #[cfg(test)]
@@ -122,5 +185,57 @@ mod tests {
         assert!(MV_DIFF_SPACE <= ROW_GAP + 2 * POLY_END);
         assert!(POLY_SPACE <= CONTACT_GAP && LI_WIDTH <= GATE_PAD);
         assert!(NWELL_AROUND_MV_TAP <= EDGE);
+    }
+
+    #[test]
+    fn plate_recipe_meets_the_rules() {
+        // via arrays
+        assert!(VIA2_PITCH - VIA2 >= VIA2_SPACE);
+        assert!(VIA3_PITCH - VIA3 >= VIA3_SPACE);
+        assert!(LIP_VIA2_PITCH - VIA2 >= VIA2_SPACE);
+
+        // top plate and its contacts
+        assert!(TOP_CONTACT_INSET >= CAPM_AROUND_VIA3);
+        assert!(CAPM_WIDTH >= VIA3 + 2 * TOP_CONTACT_INSET);
+        assert!(TOP_CONTACT_INSET >= MET4_AROUND_VIA3);
+
+        // bottom plate, its lip and the met2 spine under the lip
+        assert!(PLATE_MARGIN >= MET3_AROUND_CAPM);
+        assert!(LIP_VIA2_FROM_EDGE >= MET3_AROUND_VIA2);
+        assert!(PLATE_LIP - LIP_VIA2_FROM_EDGE - VIA2 >= CAPM_TO_VIA2);
+        assert!(SPINE >= VIA2 + 2 * MET2_AROUND_VIA2_ADJACENT);
+
+        // two plates side by side
+        assert!(PLATE_GAP >= MET3_WIDE_SPACE);
+        assert!(PLATE_GAP + 2 * (PLATE_MARGIN - MET3_AROUND_CAPM) >= BOTTOM_PLATE_SPACE);
+        assert!(PLATE_GAP + PLATE_MARGIN >= CAPM_TO_OTHER_MET3);
+        assert!(PLATE_GAP + 2 * PLATE_MARGIN >= CAPM_SPACE);
+        assert!(PLATE_GAP + 2 * PLATE_MARGIN >= MET4_WIDE_SPACE);
+
+        // island clear of the bottom plate and of capm
+        assert!(ISLAND_GAP >= MET3_WIDE_SPACE);
+        assert!(ISLAND_GAP + PLATE_LIP >= CAPM_TO_OTHER_MET3);
+        assert!(ISLAND_GAP + PLATE_LIP >= CAPM_TO_MET3);
+        assert!(ISLAND_GAP + PLATE_LIP - VIA3 >= CAPM_TO_VIA3);
+        assert!(ISLAND_WIDTH * ISLAND_HEIGHT >= MET3_AREA);
+        assert!(ISLAND_VIA_INSET >= MET3_AROUND_VIA3_ADJACENT && ISLAND_VIA_INSET >= MET3_AROUND_VIA2);
+        assert!(ISLAND_HEIGHT >= 2 * ISLAND_VIA_INSET + VIA3_PITCH + VIA3);
+        assert!(ISLAND_WIDTH >= 4 * ISLAND_VIA_INSET + 2 * (VIA3_PITCH + VIA3));
+
+        // met4 arm and met2 tracks
+        assert!(ARM >= MET4_WIDTH && ARM >= VIA3_PITCH + VIA3 + 2 * MET4_AROUND_VIA3);
+        assert!(ARM <= ISLAND_HEIGHT && ISLAND_HEIGHT <= CAPM_WIDTH);
+        assert!(TRACK >= VIA2 + 2 * MET2_AROUND_VIA2_ADJACENT);
+
+        // a neighbour's met3 drawn up to the boundary clears every capm
+        assert!(PLATE_EDGE + PLATE_MARGIN >= CAPM_TO_OTHER_MET3);
+        assert!(PLATE_EDGE >= MET3_WIDE_SPACE / 2 && PLATE_EDGE >= MET4_WIDE_SPACE / 2);
+
+        for value in [
+            VIA2_PITCH, VIA3_PITCH, LIP_VIA2_PITCH, TOP_CONTACT_INSET, PLATE_MARGIN, PLATE_LIP, LIP_VIA2_FROM_EDGE, SPINE, PLATE_GAP,
+            ISLAND_WIDTH, ISLAND_HEIGHT, ISLAND_GAP, ISLAND_VIA_INSET, ARM, PIN_LENGTH, PLATE_EDGE, VIA2 / 2, VIA3 / 2, SPINE / 2, ARM / 2,
+        ] {
+            assert_eq!(value % GRID, 0, "{value}");
+        }
     }
 }

@@ -9,7 +9,7 @@ use crate::kit::recipe::*;
 use crate::kit::{rule, Layer};
 use crate::layout::geometry::{Cell, Rect};
 use crate::layout::placement::{self, Diffusion, GroupKind, Placement, Slot};
-use crate::sizing::design::Tile;
+use crate::sizing::design::ArrayTile;
 
 // ----------------------------------------------------------------------------
 // Device list
@@ -37,7 +37,7 @@ pub struct Device {
     pub fingers: u32,
 }
 
-pub fn nets(tile: &Tile) -> Nets {
+pub fn nets(tile: &ArrayTile) -> Nets {
     let rail = tile.polarity.rail().to_string();
     let names = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<_>>();
     match tile.kind {
@@ -58,7 +58,7 @@ pub fn nets(tile: &Tile) -> Nets {
     }
 }
 
-pub fn devices(tile: &Tile) -> Vec<Device> {
+pub fn devices(tile: &ArrayTile) -> Vec<Device> {
     let nets = nets(tile);
     tile.fingers
         .iter()
@@ -378,7 +378,7 @@ fn in_port_order(used: &[String], ports: &[String]) -> Vec<String> {
 // Tile
 // ----------------------------------------------------------------------------
 
-pub fn draw(tile: &Tile) -> Result<Array, String> {
+pub fn draw(tile: &ArrayTile) -> Result<Array, String> {
     let placement = placement::place(tile.kind, &tile.fingers)?;
     let nets = nets(tile);
     if tile.finger_width_nm < 420 || tile.length_nm < rule::MV_GATE_LENGTH {

@@ -1,9 +1,10 @@
 // ----------------------------------------------------------------------------
-// mod.rs           geometry, placement, arrays, tiles and views
+// mod.rs           geometry, placement, arrays, plates, tiles and views
 // ----------------------------------------------------------------------------
 
 pub mod array;
 pub mod geometry;
+pub mod miller;
 pub mod own_rules;
 pub mod placement;
 pub mod tiles;

@@ -5,7 +5,7 @@
 use std::fs;
 use std::path::Path;
 
-use crate::layout::array;
+use crate::layout::{array, miller};
 use crate::layout::views;
 use crate::sizing::design::{self, Tile};
 
@@ -21,15 +21,30 @@ pub struct TileViews {
 pub fn build(tiles: &[Tile]) -> Result<Vec<TileViews>, String> {
     let mut all = Vec::new();
     for tile in tiles {
-        let drawn = array::draw(tile)?;
-        let devices = array::devices(tile);
-        all.push(TileViews {
-            name: tile.name.clone(),
-            gds: views::gds_bytes(&drawn.cell)?,
-            lef: views::lef_text(&drawn.cell, &[&drawn.nets.rail])?,
-            spice: views::spice_subckt(&tile.name, &drawn.nets.ports, &devices),
-            placement: drawn.placement.report(&tile.name),
-            area_um2: drawn.cell.area_um2(),
+        all.push(match tile {
+            Tile::Array(tile) => {
+                let drawn = array::draw(tile)?;
+                let devices = array::devices(tile);
+                TileViews {
+                    name: tile.name.clone(),
+                    gds: views::gds_bytes(&drawn.cell)?,
+                    lef: views::lef_text(&drawn.cell, &[&drawn.nets.rail])?,
+                    spice: views::spice_subckt(&tile.name, &drawn.nets.ports, &devices),
+                    placement: drawn.placement.report(&tile.name),
+                    area_um2: drawn.cell.area_um2(),
+                }
+            }
+            Tile::Miller(tile) => {
+                let drawn = miller::draw(tile)?;
+                TileViews {
+                    name: tile.name.clone(),
+                    gds: views::gds_bytes(&drawn.cell)?,
+                    lef: views::lef_text(&drawn.cell, &[])?,
+                    spice: views::spice_plates(&tile.name, &drawn.ports, &tile.plates),
+                    placement: miller::report(tile, &drawn),
+                    area_um2: drawn.cell.area_um2(),
+                }
+            }
         });
     }
     Ok(all)

@@ -11,9 +11,11 @@ use lef21::{
     LefPoint, LefPort, LefShape,
 };
 
+use crate::kit::passives::CAPACITOR_MODEL;
 use crate::kit::Layer;
 use crate::layout::array::Device;
 use crate::layout::geometry::{subtract, Cell, Rect};
+use crate::sizing::design::Plate;
 
 // ----------------------------------------------------------------------------
 // GDS
@@ -121,27 +123,31 @@ pub fn lef_library(cell: &Cell, supplies: &[&str]) -> LefLibrary {
         });
     }
 
-    // li1 and met1 wholly blocked; met2 as drawn, less the pins
+    // li1 and met1 blocked whole where drawn, upper metals as drawn less the pins
     let whole = cell.boundary;
     for layer in [Layer::Li1, Layer::Met1] {
-        m.obs.push(LefLayerGeometries {
-            layer_name: layer.lef_name().unwrap().into(),
-            geometries: vec![lef_rect(&whole)],
-            ..Default::default()
-        });
+        if cell.shapes.iter().any(|s| s.layer == layer) {
+            m.obs.push(LefLayerGeometries {
+                layer_name: layer.lef_name().unwrap().into(),
+                geometries: vec![lef_rect(&whole)],
+                ..Default::default()
+            });
+        }
     }
-    let mut met2: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == Layer::Met2).map(|s| s.rect).collect();
-    for pin in &cell.pins {
-        met2 = met2.iter().flat_map(|r| subtract(r, &pin.rect)).collect();
-    }
-    met2.sort_by_key(|r| (r.y0, r.x0, r.y1, r.x1));
-    met2.dedup();
-    if !met2.is_empty() {
-        m.obs.push(LefLayerGeometries {
-            layer_name: "met2".into(),
-            geometries: met2.iter().map(lef_rect).collect(),
-            ..Default::default()
-        });
+    for layer in [Layer::Met2, Layer::Met3, Layer::Met4] {
+        let mut drawn: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect();
+        for pin in cell.pins.iter().filter(|p| p.layer == layer) {
+            drawn = drawn.iter().flat_map(|r| subtract(r, &pin.rect)).collect();
+        }
+        drawn.sort_by_key(|r| (r.y0, r.x0, r.y1, r.x1));
+        drawn.dedup();
+        if !drawn.is_empty() {
+            m.obs.push(LefLayerGeometries {
+                layer_name: layer.lef_name().unwrap().into(),
+                geometries: drawn.iter().map(lef_rect).collect(),
+                ..Default::default()
+            });
+        }
     }
 
     let mut library = LefLibrary::new();
@@ -189,6 +195,17 @@ pub fn spice_subckt(name: &str, ports: &[String], devices: &[Device]) -> String 
             d.fingers
         )
         .unwrap();
+    }
+    writeln!(text, ".ends {name}").unwrap();
+    text
+}
+
+pub fn spice_plates(name: &str, ports: &[String], plates: &[Plate]) -> String {
+    let mut text = String::new();
+    writeln!(text, "* {name}: written by kudzu-sizer from the sizing database").unwrap();
+    writeln!(text, ".subckt {name} {}", ports.join(" ")).unwrap();
+    for p in plates {
+        writeln!(text, "X{} {} {} {CAPACITOR_MODEL} W={} L={}", p.name, p.nets[0], p.nets[1], um_text(p.width_nm), um_text(p.length_nm)).unwrap();
     }
     writeln!(text, ".ends {name}").unwrap();
     text

@@ -5,8 +5,9 @@
 use serde::Deserialize;
 use std::path::Path;
 
-use crate::kit::Polarity;
 use crate::kit::devices::{MIN_LENGTH_NM, MIN_WIDTH_NM};
+use crate::kit::passives::CAPACITOR_SHORT_NAME;
+use crate::kit::{rule, Polarity};
 use crate::layout::placement::{self, GroupKind};
 use crate::sizing::inputs::{plain_name, Source};
 
@@ -159,6 +160,8 @@ pub struct SizedPassive {
     pub name: String,
     pub role: String,
     pub model: String,
+    // a capacitor's top plate first
+    pub nets: [String; 2],
     pub w_um: f64,
     pub l_um: f64,
     pub value: f64,
@@ -187,7 +190,7 @@ pub struct Sizes {
 // ----------------------------------------------------------------------------
 
 #[derive(Clone, Debug)]
-pub struct Tile {
+pub struct ArrayTile {
     pub name: String,
     pub kind: GroupKind,
     pub polarity: Polarity,
@@ -195,6 +198,36 @@ pub struct Tile {
     pub finger_width_nm: i64,
     // fingers of each matched device, in device order
     pub fingers: Vec<u32>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Plate {
+    pub name: String,
+    // top plate first
+    pub nets: [String; 2],
+    pub width_nm: i64,
+    pub length_nm: i64,
+}
+
+#[derive(Clone, Debug)]
+pub struct PlateTile {
+    pub name: String,
+    pub plates: Vec<Plate>,
+}
+
+#[derive(Clone, Debug)]
+pub enum Tile {
+    Array(ArrayTile),
+    Miller(PlateTile),
+}
+
+impl Tile {
+    pub fn name(&self) -> &str {
+        match self {
+            Tile::Array(tile) => &tile.name,
+            Tile::Miller(tile) => &tile.name,
+        }
+    }
 }
 
 pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
@@ -216,6 +249,10 @@ pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
         let tile_error = |key: &str, message: String| source.entry_error("tile", index, &tile.name, key, message);
         if !plain_name(&tile.name) {
             return Err(tile_error("name", "a tile name is a letter followed by letters, digits and underscores".into()));
+        }
+        if tile.kind == "miller" {
+            tiles.push(Tile::Miller(plate_tile(&source, &sizes, index)?));
+            continue;
         }
         let mut members = Vec::new();
         for name in &tile.devices {
@@ -262,10 +299,58 @@ pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
             return Err(device_error(last_index, "fingers", format!("pair sides of {} and {} fingers", fingers[0], fingers[1])));
         }
         placement::check_fingers(kind, fingers[0]).map_err(|m| device_error(first_index, "fingers", m))?;
-        tiles.push(Tile { name: tile.name.clone(), kind, polarity, length_nm, finger_width_nm, fingers });
+        tiles.push(Tile::Array(ArrayTile { name: tile.name.clone(), kind, polarity, length_nm, finger_width_nm, fingers }));
     }
     if tiles.is_empty() {
         return Err(source.error(None, "key 'tile'", "no tile is given"));
     }
     Ok(tiles)
+}
+
+// The two Miller plates share their bottom net (the output) and each has its
+// own top net, which the tile's drawing relies on.
+fn plate_tile(source: &Source, sizes: &Sizes, index: usize) -> Result<PlateTile, DesignError> {
+    let tile = &sizes.tile[index];
+    let tile_error = |key: &str, message: String| source.entry_error("tile", index, &tile.name, key, message);
+    if tile.devices.len() != 2 {
+        return Err(tile_error("devices", format!("a Miller tile holds two capacitors, not {}", tile.devices.len())));
+    }
+
+    let mut plates: Vec<Plate> = Vec::new();
+    for name in &tile.devices {
+        let (c, capacitor) = sizes
+            .capacitor
+            .iter()
+            .enumerate()
+            .find(|(_, c)| &c.name == name)
+            .ok_or_else(|| tile_error("devices", format!("no capacitor '{name}'")))?;
+        let fail = |key: &str, message: String| source.entry_error("capacitor", c, &capacitor.name, key, message);
+        if !plain_name(&capacitor.name) {
+            return Err(fail("name", "a capacitor name is a letter followed by letters, digits and underscores".into()));
+        }
+        if capacitor.model != CAPACITOR_SHORT_NAME {
+            return Err(fail("model", format!("unknown capacitor '{}'", capacitor.model)));
+        }
+        let side = |key: &str, value: f64| {
+            to_grid(value)
+                .filter(|nm| *nm >= rule::CAPM_WIDTH)
+                .ok_or_else(|| fail(key, format!("{value} um is not a plate side of 1 um or more on the 5 nm grid")))
+        };
+        let width_nm = side("w_um", capacitor.w_um)?;
+        let length_nm = side("l_um", capacitor.l_um)?;
+        let [top, bottom] = &capacitor.nets;
+        if !plain_name(top) || !plain_name(bottom) || top == bottom {
+            return Err(fail("nets", format!("{:?} are not two distinct plain net names", capacitor.nets)));
+        }
+        plates.push(Plate { name: capacitor.name.clone(), nets: capacitor.nets.clone(), width_nm, length_nm });
+    }
+
+    let (first, second) = (&plates[0].nets, &plates[1].nets);
+    if first[1] != second[1] {
+        return Err(tile_error("devices", format!("the bottom plates are on {} and {}, not one net", first[1], second[1])));
+    }
+    if first[0] == second[0] {
+        return Err(tile_error("devices", format!("the top plates share a net ({} and {})", first[0], second[0])));
+    }
+    Ok(PlateTile { name: tile.name.clone(), plates })
 }

@@ -126,6 +126,26 @@ The tiles take their sizes from `sizes.toml`. The sizer's run of
 | `pmos_pair` | input pair, 2 x pfet_g5v0d10v5 | 144 um | 2 um | 24 + 24 |
 | `pmos_mirror` | summing-stage sources, 1:1 pfet_g5v0d10v5 | 48 um | 2 um | 8 + 8 |
 
+The `miller` tile holds both cap_mim_m3_1 capacitors, ccp at the bottom end and ccn
+above it, so the fp2 pin is the lowest on the left edge and that end can sit beside the
+PMOS cascodes and the NMOS pair drains. Each capm top plate is drawn at exactly the
+netlist's W and L, filled with via3 at a 0.4 um pitch and covered by met4. Its met3
+bottom plate (OUT) reaches 0.5 um past the capm, and 1 um on the left, where a via2
+column drops it to a met2 spine shared by both plates. A met4 arm carries each top plate
+to a met3 island 1 um to the left of the bottom plate, and via2 take the island down to
+its met2 pin. Every capm lies 1.5 um or more inside the boundary, so met3 that a
+neighbour draws up to its own edge keeps the 1.34 um that Magic's capm.11 asks.
+
+The tile holds no device in the substrate, so it has no tap ring and no VSS port. LVS
+compares the two capacitors and the three ports fp2, fn2 and OUT. The substrate under
+the plates is tied in the top cell by the guard ring and the rings of the other tiles.
+
+Magic's extraction adds the met4-to-met3 overlap under each top plate in parallel with
+the device, although the capm between them carries the met4 net and screens it. In the
+extraction of the 13.66 um and 34.76 um plates this is 17.9 fF on ccp and 106.7 fF on
+ccn, so post-layout runs see about 4.5% more Miller capacitance than the kit's model
+gives for the drawn plates.
+
 ## 5 gm/ID tables
 
 `kudzu-sizer tables build/tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt, ss
@@ -157,7 +177,7 @@ from the top of the VGS axis down to the first peak of gm/ID. The design charts 
 | `src/gmid/` | table sweeps, lookups and charts |
 | `src/sizing/` | design and limits files, device model, network solver, search, prediction |
 | `src/blocks/` | one module for each block (`dac_buffer`) |
-| `src/layout/` | geometry, placement, arrays, tiles and views |
+| `src/layout/` | geometry, placement, arrays, Miller plates, tiles and views |
 | `designs/` | design files |
 | `benches/` | ngspice testbenches and the table sweep deck |
 | `checks/` | decks of the project's own checks |
