@@ -333,14 +333,14 @@ mod tests {
     use crate::layout::array;
     use crate::layout::own_rules;
     use crate::layout::placement::GroupKind;
-    use crate::sizing::design::Tile;
+    use crate::sizing::design::ArrayTile;
 
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
 
     fn tile(name: &str, polarity: Polarity, nets: &[(&str, &str)]) -> Cell {
-        let tile = Tile {
+        let tile = ArrayTile {
             name: name.into(),
             kind: GroupKind::Pair,
             polarity,

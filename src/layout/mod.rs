@@ -1,11 +1,12 @@
 // ----------------------------------------------------------------------------
-// mod.rs           geometry, placement, arrays, tiles and views
+// mod.rs           geometry, placement, arrays, plates, tiles and views
 // ----------------------------------------------------------------------------
 
 pub mod array;
 pub mod column;
 pub mod geometry;
 pub mod netlist;
+pub mod miller;
 pub mod own_rules;
 pub mod placement;
 pub mod tiles;

@@ -11,9 +11,11 @@ use lef21::{
     LefPoint, LefPort, LefShape,
 };
 
+use crate::kit::passives::CAPACITOR_MODEL;
 use crate::kit::Layer;
 use crate::layout::array::Device;
 use crate::layout::geometry::{subtract, Cell, Rect};
+use crate::sizing::design::Plate;
 
 // ----------------------------------------------------------------------------
 // GDS
@@ -121,17 +123,19 @@ pub fn lef_library(cell: &Cell, supplies: &[&str]) -> LefLibrary {
         });
     }
 
-    // li1 and met1 wholly blocked
+    // li1 and met1 blocked whole where drawn, upper metals as drawn less the pins
     let whole = cell.boundary;
     for layer in [Layer::Li1, Layer::Met1] {
-        m.obs.push(LefLayerGeometries {
-            layer_name: layer.lef_name().unwrap().into(),
-            geometries: vec![lef_rect(&whole)],
-            ..Default::default()
-        });
+        if cell.shapes.iter().any(|s| s.layer == layer) {
+            m.obs.push(LefLayerGeometries {
+                layer_name: layer.lef_name().unwrap().into(),
+                geometries: vec![lef_rect(&whole)],
+                ..Default::default()
+            });
+        }
     }
     // routing layers as drawn, less the pins
-    for layer in [Layer::Met2, Layer::Met3] {
+    for layer in [Layer::Met2, Layer::Met3, Layer::Met4] {
         let mut drawn: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect();
         for pin in cell.pins.iter().filter(|p| p.layer == layer) {
             drawn = drawn.iter().flat_map(|r| subtract(r, &pin.rect)).collect();
@@ -197,6 +201,17 @@ pub fn spice_subckt(name: &str, ports: &[String], devices: &[Device]) -> String 
     text
 }
 
+pub fn spice_plates(name: &str, ports: &[String], plates: &[Plate]) -> String {
+    let mut text = String::new();
+    writeln!(text, "* {name}: written by kudzu-sizer from the sizing database").unwrap();
+    writeln!(text, ".subckt {name} {}", ports.join(" ")).unwrap();
+    for p in plates {
+        writeln!(text, "X{} {} {} {CAPACITOR_MODEL} W={} L={}", p.name, p.nets[0], p.nets[1], um_text(p.width_nm), um_text(p.length_nm)).unwrap();
+    }
+    writeln!(text, ".ends {name}").unwrap();
+    text
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -226,12 +241,14 @@ mod tests {
         cell.boundary = Rect::new(0, 0, 4000, 3000);
         cell.add(Layer::Met2, Rect::new(0, 1000, 3000, 1400));
         cell.add(Layer::Met3, Rect::new(400, 200, 800, 2800));
+        cell.add(Layer::Li1, Rect::new(1000, 200, 1400, 800));
         cell.pin("A", Layer::Met2, Rect::new(0, 1000, 400, 1400));
         let found = obs(&cell);
         let layers: Vec<&str> = found.iter().map(|(name, _)| name.as_str()).collect();
-        assert_eq!(layers, vec!["li1", "met1", "met2", "met3"]);
-        assert_eq!(found[2].1, vec![Rect::new(400, 1000, 3000, 1400)]);
-        assert_eq!(found[3].1, vec![Rect::new(400, 200, 800, 2800)]);
+        assert_eq!(layers, vec!["li1", "met2", "met3"]);
+        assert_eq!(found[0].1, vec![cell.boundary]);
+        assert_eq!(found[1].1, vec![Rect::new(400, 1000, 3000, 1400)]);
+        assert_eq!(found[2].1, vec![Rect::new(400, 200, 800, 2800)]);
     }
 
     #[test]
@@ -243,7 +260,7 @@ mod tests {
         cell.pin("A", Layer::Met2, Rect::new(0, 1000, 400, 1400));
         let found = obs(&cell);
         let layers: Vec<&str> = found.iter().map(|(name, _)| name.as_str()).collect();
-        assert_eq!(layers, vec!["li1", "met1", "met3"], "the met2 is all pin");
-        assert_eq!(found[2].1, vec![Rect::new(0, 1000, 800, 1600)]);
+        assert_eq!(layers, vec!["met3"], "the met2 is all pin");
+        assert_eq!(found[0].1, vec![Rect::new(0, 1000, 800, 1600)]);
     }
 }
