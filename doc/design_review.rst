@@ -81,19 +81,24 @@ this repository and passes in CI.
        finger. Its gate is on that net too, not on the rail, because sign-off drops a
        dummy only when its gate, source and drain are one net. VGS is then 0, so it
        stays off. Dummy rows have every terminal on the rail.
-     - LVS of ``nmos_pair``, ``pmos_pair`` and ``pmos_mirror`` in ``signoff run``.
-     - covered for the pair and mirror tiles; open for the cascode tiles, which are
-       not built
+     - LVS of the eight MOS tiles in ``signoff run``.
+     - covered for every MOS tile, the cascode and output tiles included
    * - DR-8
      - Seven fingers a side in two rows, or a 1:3 mirror in one row, cannot be
        centred.
      - blocks matching
-     - Every finger count is even. Pairs place ABBA over BAAB, and a mirror's second
-       row is its first turned by 180 deg, so no device needs an odd count.
-     - ``placement::tests`` places every count the rounding gives for pairs and for
-       mirrors of 1:1 to 1:8 and checks each centroid exactly; a seven-a-side case
-       is shown off centre.
-     - covered
+     - Each pair side has an even count, placed ABBA over BAAB. A ratio group's
+       second half of rows is its first turned by 180 deg, and one odd count is
+       allowed, its extra finger on the middle slot of an odd middle row. A ratio
+       group with two or more odd counts is refused by name.
+     - ``placement::tests`` places every even pair count to 200 a side and every
+       group of two to four devices of 1 to 10 fingers with at most one odd, at
+       every row count, and checks each centroid exactly; a seven-a-side case is
+       shown off centre and two odd counts are refused. ``tests/views.rs`` does
+       the same for the buffer's own groups and checks the drawn centroids.
+     - covered in the compiler; open in the sizer, whose rounding does not yet keep
+       a ratio group to one odd count (equal stacks or sources of an odd count
+       would give two), so such a sizing stops ``make`` at the tiles
    * - DR-9
      - 900 ngspice processes for the tables take 13 minutes on 8 cores, and a fault
        copy would repeat them.

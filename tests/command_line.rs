@@ -189,7 +189,7 @@ fn messages_name_file_key_and_line() {
     let cases = [
         (vec!["size", "tests/cases/design_double_equals.toml", LIMITS], "design_double_equals.toml:3: key 'finger_width_um'"),
         (vec!["tiles", "tests/cases/sizes_fractional_fingers.toml"], "sizes_fractional_fingers.toml:12: device 'mnip', key 'fingers'"),
-        (vec!["tiles", "tests/cases/sizes_zero_width.toml"], "sizes_zero_width.toml:26: device 'mpip', key 'w_um'"),
+        (vec!["tiles", "tests/cases/sizes_zero_width.toml"], "sizes_zero_width.toml:28: device 'mpip', key 'w_um'"),
         (vec!["size", "tests/cases/design_buffer.toml", "tests/cases/limits_garbled.toml"], "limits_garbled.toml:7: "),
     ];
     for (args, expected) in cases {

@@ -6,7 +6,7 @@ use std::collections::BTreeSet;
 use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary};
-use kudzu_sizer::layout::{array, tiles};
+use kudzu_sizer::layout::{array, placement, tiles};
 use kudzu_sizer::sizing::design;
 
 const SIZES: &str = "tests/cases/sizes_tiles.toml";
@@ -39,9 +39,14 @@ fn tiles_error(case: &str) -> String {
 #[test]
 fn gds_holds_cells_layers_and_port_labels() {
     let expected_ports = [
-        ("nmos_pair", vec!["D1", "D2", "G1", "G2", "S", "VSS"]),
-        ("pmos_pair", vec!["D1", "D2", "G1", "G2", "S", "VDD"]),
-        ("pmos_mirror", vec!["D1", "D2", "G", "VDD"]),
+        ("nmos_pair", vec!["INN", "INP", "VSS", "fp1", "fp2", "ntail"]),
+        ("pmos_pair", vec!["INN", "INP", "VDD", "fn1", "fn2", "ptail"]),
+        ("pmos_sources", vec!["VDD", "fp1", "fp2", "nbp", "ninj"]),
+        ("nmos_sources", vec!["VSS", "fn1", "fn2", "lb"]),
+        ("pmos_cascodes", vec!["VDD", "fp1", "fp2", "la", "na", "vcp"]),
+        ("nmos_cascodes", vec!["VSS", "fn1", "fn2", "lb", "nb", "vcn"]),
+        ("output_pmos", vec!["OUT", "VDD", "la", "lb", "na", "nb", "sp1", "vabp"]),
+        ("output_nmos", vec!["OUT", "VSS", "la", "lb", "na", "nb", "sn1", "vabn"]),
     ];
     let views = buffer_views();
     assert_eq!(views.len(), expected_ports.len());
@@ -73,9 +78,25 @@ fn gds_holds_cells_layers_and_port_labels() {
         for layer in common {
             assert!(layers.contains(&layer), "{name} lacks {layer:?}");
         }
-        let nmos = name.starts_with('n');
+        let nmos = name.starts_with('n') || name.ends_with("nmos");
         assert_eq!(layers.contains(&(125, 20)), nmos, "{name}: hvntm only around N+ diffusion");
         assert_eq!(layers.contains(&(64, 20)), !nmos, "{name}: nwell only under PMOS");
+    }
+}
+
+// every port a met2 pin that starts on the tile's left edge
+#[test]
+fn ports_are_pins_on_the_left_edge() {
+    for tile in &design::load_tiles(Path::new(SIZES)).unwrap() {
+        let drawn = array::draw(tile).unwrap();
+        let pinned: BTreeSet<&str> = drawn.cell.pins.iter().map(|p| p.net.as_str()).collect();
+        let ports: BTreeSet<&str> = drawn.nets.ports.iter().map(|p| p.as_str()).collect();
+        assert_eq!(pinned, ports, "{}", tile.name);
+        assert_eq!(drawn.cell.pins.len(), ports.len(), "{}: one pin a port", tile.name);
+        for pin in &drawn.cell.pins {
+            assert_eq!(pin.layer, kudzu_sizer::kit::Layer::Met2, "{} {}", tile.name, pin.net);
+            assert_eq!(pin.rect.x0, drawn.cell.boundary.x0, "{} {}", tile.name, pin.net);
+        }
     }
 }
 
@@ -124,15 +145,40 @@ fn garbled_lef_is_refused() {
 #[test]
 fn netlist_comes_from_the_device_list() {
     let views = buffer_views();
-    let pair = views.iter().find(|v| v.name == "nmos_pair").unwrap();
-    assert!(pair.spice.contains(".subckt nmos_pair G1 G2 D1 D2 S VSS"));
-    assert!(pair.spice.contains("XM1 D1 G1 S VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=2 m=12"));
-    assert!(pair.spice.contains("XM2 D2 G2 S VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=2 m=12"));
-    let pmos = views.iter().find(|v| v.name == "pmos_pair").unwrap();
-    assert!(pmos.spice.contains("XM1 D1 G1 S VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=2 m=24"));
-    let mirror = views.iter().find(|v| v.name == "pmos_mirror").unwrap();
-    assert!(mirror.spice.contains("XM1 D1 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=4 m=4"));
-    assert!(mirror.spice.contains("XM2 D2 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=4 m=4"));
+    let spice = |name: &str| views.iter().find(|v| v.name == name).unwrap().spice.clone();
+    let pair = spice("nmos_pair");
+    assert!(pair.contains(".subckt nmos_pair fp2 INP ntail fp1 INN VSS\n"), "{pair}");
+    assert!(pair.contains("Xmnip fp2 INP ntail VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=2 m=12\n"), "{pair}");
+    assert!(pair.contains("Xmnin fp1 INN ntail VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=2 m=12\n"), "{pair}");
+    let sources = spice("pmos_sources");
+    assert!(sources.contains(".subckt pmos_sources fp1 nbp fp2 ninj VDD\n"), "{sources}");
+    assert!(sources.contains("Xmp1 fp1 nbp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=2 m=8\n"), "{sources}");
+    assert!(sources.contains("Xmpd ninj ninj VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=2 m=2\n"), "{sources}");
+    let output = spice("output_pmos");
+    assert!(output.contains("Xmfp lb vabp la VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=1 m=7\n"), "{output}");
+    assert!(output.contains("Xmop OUT na VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=1 m=66\n"), "{output}");
+    let cascodes = spice("nmos_cascodes");
+    assert!(cascodes.contains("Xmnc2 nb vcn fn2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.8 m=2\n"), "{cascodes}");
+}
+
+// The tile netlists carry the buffer's own lines for their devices, less the
+// junction and mismatch terms that only the buffer's netlist needs.
+#[test]
+fn tile_devices_are_the_buffers_own() {
+    let buffer = std::fs::read_to_string("tests/cases/sizes_tiles.toml").unwrap();
+    let mut seen = BTreeSet::new();
+    for view in buffer_views() {
+        for line in view.spice.lines().filter(|l| l.starts_with('X')) {
+            let name = &line[1..line.find(' ').unwrap()];
+            assert!(seen.insert(name.to_string()), "{name} in two tiles");
+            let entry = buffer.find(&format!("name    = \"{name}\"")).unwrap_or_else(|| panic!("{name} not in the buffer"));
+            let nets_line = buffer[entry..].lines().find(|l| l.starts_with("nets")).unwrap();
+            let nets: Vec<&str> = nets_line.split('"').skip(1).step_by(2).collect();
+            let written: Vec<&str> = line.split(' ').skip(1).take(4).collect();
+            assert_eq!(written, nets, "{line}");
+        }
+    }
+    assert_eq!(seen.len(), 25);
 }
 
 #[test]
@@ -140,10 +186,96 @@ fn layout_fingers_match_the_netlist() {
     for tile in &design::load_tiles(Path::new(SIZES)).unwrap() {
         let drawn = array::draw(tile).unwrap();
         for (index, device) in array::devices(tile).iter().enumerate() {
-            let placed = drawn.placement.rows.iter().flatten().filter(|s| **s == kudzu_sizer::layout::placement::Slot::Device(index)).count();
-            assert_eq!(placed as u32, device.fingers, "{} {}", tile.name, device.name);
+            assert_eq!(drawn.placement.placed(index) as u32, device.fingers, "{} {}", tile.name, device.name);
         }
     }
+}
+
+// ----------------------------------------------------------------------------
+// Placement of the buffer's own groups
+// ----------------------------------------------------------------------------
+
+// in slots and rows exactly, and as drawn within one grid step
+#[test]
+fn buffer_groups_are_centred_at_every_row_count() {
+    for tile in &design::load_tiles(Path::new(SIZES)).unwrap() {
+        let members = tile.members();
+        let choices = placement::row_choices(tile.kind, &members);
+        assert!(!choices.is_empty(), "{}", tile.name);
+        for rows in choices {
+            let p = placement::place(tile.kind, &members, rows).unwrap();
+            p.check_wiring().unwrap();
+            for device in 0..members.len() {
+                assert!(p.is_centred(device), "{} at {rows} rows\n{}", tile.name, p.report(&tile.name));
+            }
+            let drawn = array::draw_placement(tile, p).unwrap();
+            for (device, (x, y)) in drawn.offsets.iter().enumerate() {
+                let grid = kudzu_sizer::kit::rule::GRID as f64;
+                assert!(x.abs() <= grid && y.abs() <= grid, "{} at {rows} rows: device {device} drawn {x} {y} nm off", tile.name);
+            }
+        }
+    }
+}
+
+#[test]
+fn buffer_tiles_stay_near_square() {
+    for tile in &design::load_tiles(Path::new(SIZES)).unwrap() {
+        let drawn = array::draw(tile).unwrap();
+        let aspect = array::aspect(&drawn.cell);
+        assert!(aspect <= 3.0, "{}: {aspect:.2}", tile.name);
+    }
+}
+
+#[test]
+fn tiles_that_cannot_be_drawn_fail() {
+    let tiles = design::load_tiles(Path::new(SIZES)).unwrap();
+    let mut narrow = tiles[0].clone();
+    narrow.finger_width_nm = 415;
+    let err = array::draw(&narrow).err().expect("a finger under 0.42 um drawn");
+    assert!(err.contains("below the thick-oxide minimum"), "{err}");
+
+    let mut odd = tiles.iter().find(|t| t.name == "output_nmos").unwrap().clone();
+    odd.devices[1].fingers = 15;
+    odd.devices[4].fingers = 5;
+    let err = array::draw(&odd).err().expect("two odd counts drawn");
+    assert!(err.contains("devices msn1, mfn have odd finger counts"), "{err}");
+}
+
+// single-finger bias mirrors as the bias tile will hold them
+#[test]
+fn loose_tile_draws_and_reports_its_offsets() {
+    let device = |name: &str, nets: [&str; 4], fingers: u32| design::TileDevice { name: name.into(), nets: nets.map(String::from), fingers };
+    let tile = design::Tile {
+        name: "bias_case".into(),
+        kind: placement::GroupKind::Loose,
+        polarity: kudzu_sizer::kit::Polarity::P,
+        length_nm: 2000,
+        finger_width_nm: 6000,
+        devices: vec![
+            device("mpb2", ["nbp", "nbp", "VDD", "VDD"], 1),
+            device("mpb1", ["nb1", "nbp", "VDD", "VDD"], 1),
+            device("mpn", ["nbn", "nbp", "VDD", "VDD"], 1),
+            device("mpt", ["ptail", "nbp", "VDD", "VDD"], 8),
+        ],
+    };
+    let drawn = array::draw(&tile).unwrap();
+    assert!(kudzu_sizer::layout::own_rules::check(&drawn.cell).is_empty());
+    let report = drawn.placement.report("bias_case");
+    assert!(drawn.placement.is_centred(0) && drawn.placement.is_centred(3), "{report}");
+    assert!(!drawn.placement.is_centred(1) && !drawn.placement.is_centred(2), "{report}");
+    assert!(report.contains("offset x"), "{report}");
+}
+
+// The largest group in one row would be some 150 um long and 30 um high.
+#[test]
+fn large_group_takes_more_rows() {
+    let tiles = design::load_tiles(Path::new(SIZES)).unwrap();
+    let output = tiles.iter().find(|t| t.name == "output_pmos").unwrap();
+    let drawn = array::draw(output).unwrap();
+    assert!(drawn.placement.rows.len() - 2 >= 3, "{}", drawn.placement.report("output_pmos"));
+    let one_row = placement::place(output.kind, &output.members(), 1).unwrap();
+    let long = array::draw_placement(output, one_row).unwrap();
+    assert!(array::aspect(&long.cell) > 3.0);
 }
 
 // ----------------------------------------------------------------------------
@@ -168,10 +300,39 @@ fn unknown_key_names_file_and_key() {
 #[test]
 fn odd_pair_count_names_file_and_key() {
     let message = tiles_error("sizes_odd_fingers");
-    assert!(message.contains("sizes_odd_fingers.toml"), "{message}");
     assert!(message.contains("sizes_odd_fingers.toml:12: device 'mnip', key 'fingers'"), "{message}");
+    assert!(message.contains("even"), "{message}");
     let width = tiles_error("sizes_bad_width");
-    assert!(width.contains("sizes_bad_width.toml:42: device 'mp1', key 'w_um'"), "{width}");
+    assert!(width.contains("sizes_bad_width.toml:46: device 'mp1', key 'w_um'"), "{width}");
+}
+
+#[test]
+fn two_odd_counts_in_a_ratio_tile_are_named() {
+    let message = tiles_error("sizes_two_odd");
+    assert!(message.contains("sizes_two_odd.toml:57: device 'mp2', key 'fingers'"), "{message}");
+    assert!(message.contains("devices mp1, mp2 have odd finger counts"), "{message}");
+}
+
+#[test]
+fn nets_are_read_with_file_line_and_key() {
+    let missing = tiles_error("sizes_missing_nets");
+    assert!(missing.contains("sizes_missing_nets.toml:51: device 'mp2', key 'nets'"), "{missing}");
+    let short = tiles_error("sizes_short_nets");
+    assert!(short.contains("sizes_short_nets.toml:22: device 'mnin', key 'nets'") && short.contains("3 nets"), "{short}");
+    let name = tiles_error("sizes_bad_net");
+    assert!(name.contains("sizes_bad_net.toml:22: device 'mnin', key 'nets'") && name.contains("'IN N'"), "{name}");
+    let bulk = tiles_error("sizes_bulk_off_rail");
+    assert!(bulk.contains("sizes_bulk_off_rail.toml:58: device 'mp2', key 'nets'") && bulk.contains("VDD"), "{bulk}");
+}
+
+#[test]
+fn tiles_refuse_mixed_lengths_other_kinds_and_shared_devices() {
+    let length = tiles_error("sizes_mixed_length");
+    assert!(length.contains("sizes_mixed_length.toml:56: device 'mp2', key 'l_um'"), "{length}");
+    let kind = tiles_error("sizes_unknown_kind");
+    assert!(kind.contains("sizes_unknown_kind.toml:72: tile 'pmos_mirror', key 'kind'") && kind.contains("'mirror'"), "{kind}");
+    let shared = tiles_error("sizes_shared_device");
+    assert!(shared.contains("tile 'pmos_again', key 'devices'") && shared.contains("'mp2' is already in tile 'pmos_sources'"), "{shared}");
 }
 
 #[test]

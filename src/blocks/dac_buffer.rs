@@ -932,12 +932,22 @@ pub fn netlist(s: &Sizing) -> String {
     text
 }
 
-// the matched tiles the array compiler draws
-pub const TILES: [(&str, &str, [&str; 2]); 3] = [
-    ("nmos_pair", "pair", ["mnip", "mnin"]),
-    ("pmos_pair", "pair", ["mpip", "mpin"]),
-    ("pmos_mirror", "mirror", ["mp1", "mp2"]),
+// Tiles the array compiler draws, by kind: a pair is ABBA over BAAB, a ratio
+// group one common-centroid array of one polarity and length.
+pub const TILES: &[(&str, &str, &[&str])] = &[
+    ("nmos_pair", "pair", &["mnip", "mnin"]),
+    ("pmos_pair", "pair", &["mpip", "mpin"]),
+    ("pmos_sources", "ratio", &["mp1", "mp2", "mpi1", "mpi2", "mpd"]),
+    ("nmos_sources", "ratio", &["mn1", "mn2"]),
+    ("pmos_cascodes", "ratio", &["mpc1", "mpc2"]),
+    ("nmos_cascodes", "ratio", &["mnc1", "mnc2"]),
+    ("output_pmos", "ratio", &["mop", "msp1", "msp2", "mab1", "mfp"]),
+    ("output_nmos", "ratio", &["mon", "msn1", "msn2", "mab2", "mfn"]),
 ];
+
+fn quoted(items: &[&str]) -> String {
+    items.iter().map(|i| format!("\"{i}\"")).collect::<Vec<_>>().join(", ")
+}
 
 pub fn sizes_toml(s: &Sizing) -> String {
     let mut text = String::new();
@@ -946,7 +956,8 @@ pub fn sizes_toml(s: &Sizing) -> String {
     for p in &s.parts {
         let model = p.polarity.short_name();
         writeln!(text, "[[device]]\nname    = \"{}\"\nrole    = \"{}\"\nmodel   = \"{model}\"", p.name, p.role).unwrap();
-        writeln!(text, "w_um    = {}\nl_um    = {}\nfingers = {}\n", number(p.fingers as f64 * s.finger_width), number(p.length), p.fingers).unwrap();
+        writeln!(text, "w_um    = {}\nl_um    = {}\nfingers = {}", number(p.fingers as f64 * s.finger_width), number(p.length), p.fingers).unwrap();
+        writeln!(text, "nets    = [{}]\n", quoted(&p.nets)).unwrap();
     }
     for r in &s.resistors {
         writeln!(text, "[[resistor]]\nname  = \"{}\"\nrole  = \"{}\"\nmodel = \"res_xhigh_po\"", r.name, r.role).unwrap();
@@ -957,7 +968,7 @@ pub fn sizes_toml(s: &Sizing) -> String {
         writeln!(text, "w_um  = {}\nl_um  = {}\nvalue = {:.4e}\n", number(c.side), number(c.side), c.farads).unwrap();
     }
     for (name, kind, devices) in TILES {
-        writeln!(text, "[[tile]]\nname    = \"{name}\"\nkind    = \"{kind}\"\ndevices = [\"{}\", \"{}\"]\n", devices[0], devices[1]).unwrap();
+        writeln!(text, "[[tile]]\nname    = \"{name}\"\nkind    = \"{kind}\"\ndevices = [{}]\n", quoted(devices)).unwrap();
     }
     text
 }
@@ -980,6 +991,79 @@ mod tests {
         assert_eq!(fingers_for_sigma(Polarity::N, 2.0, 6.0, 0.9e-3), 7);
         let sigma = vgs_sigma(Polarity::N, 100.0, 1.0);
         assert!((sigma - 0.82e-3).abs() < 1e-9, "{sigma}");
+    }
+
+    fn sample() -> Sizing {
+        let knobs = Knobs {
+            unit_a: 1.5e-6,
+            tail_units: 8,
+            top_units: 8,
+            stack_units: 9,
+            l_source: 2.0,
+            l_cascode: 0.8,
+            l_output: 1.0,
+            output_scale: 1.0,
+            floating_scale: 0.25,
+            class_ab_share: 1.0,
+            cascode_gm_id: 13.0,
+            iq_aim: 70e-6,
+        };
+        let fingers = Fingers {
+            bias_n: 1,
+            bias_p: 1,
+            cascode_n: 2,
+            cascode_p: 4,
+            stack_n: 16,
+            stack_p: 28,
+            class_ab_n: 16,
+            class_ab_p: 28,
+            floating_n: 4,
+            floating_p: 7,
+            output_n: 18,
+            output_p: 66,
+            input_n: 12,
+            input_p: 24,
+        };
+        Sizing {
+            parts: parts(&knobs, &fingers),
+            knobs,
+            finger_width: 6.0,
+            resistors: vec![Resistor { name: "rb", role: "reference", nets: ["nr", "VSS"], width: 0.69, length: 173.3, ohms: 2.9e5 }],
+            capacitors: miller(0.37e-12, 2.4e-12),
+            load_farads: 20e-12,
+            load_ohms: 10e3,
+            body_factors: [0.2, 0.2],
+        }
+    }
+
+    // each tile one polarity and one length, every device in one tile at most
+    #[test]
+    fn tiles_hold_devices_that_can_share_an_array() {
+        let s = sample();
+        let mut seen = Vec::new();
+        for (name, _, devices) in TILES {
+            let first = s.part(devices[0]);
+            for device in devices.iter() {
+                let p = s.part(device);
+                assert_eq!((p.polarity, p.length), (first.polarity, first.length), "{name}: {device}");
+                assert_eq!(p.nets[3], p.polarity.rail(), "{name}: {device}");
+                assert!(!seen.contains(device), "{device} in two tiles");
+                seen.push(*device);
+            }
+        }
+    }
+
+    #[test]
+    fn sizing_database_reads_back_as_tiles() {
+        let path = std::env::temp_dir().join(format!("kudzu_sizes_{}.toml", std::process::id()));
+        std::fs::write(&path, sizes_toml(&sample())).unwrap();
+        let tiles = crate::sizing::design::load_tiles(&path);
+        std::fs::remove_file(&path).unwrap();
+        let tiles = tiles.unwrap();
+        assert_eq!(tiles.len(), TILES.len());
+        let mfp = tiles.iter().flat_map(|t| &t.devices).find(|d| d.name == "mfp").unwrap();
+        assert_eq!(mfp.nets, ["lb", "vabp", "la", "VDD"].map(String::from));
+        assert_eq!(mfp.fingers, 7);
     }
 
     #[test]

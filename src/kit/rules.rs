@@ -115,6 +115,9 @@ mod tests {
         assert!(RING >= CONTACT + 2 * TAP_AROUND_LICON);
         assert!(RING_GAP + HEAD_TOP >= MV_NDIFF_TO_PTAP);
 
+        // a diffusion break leaves one gate length between the pieces
+        assert!(MV_GATE_LENGTH >= MV_DIFF_SPACE);
+
         // grid
         for value in [CONTACT_GAP, POLY_END, HEAD_GAP, HEAD_TOP, STRIP, TRACK, RING, EDGE] {
             assert_eq!(value % GRID, 0);

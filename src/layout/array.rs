@@ -8,18 +8,17 @@ use crate::kit::Polarity;
 use crate::kit::recipe::*;
 use crate::kit::{rule, Layer};
 use crate::layout::geometry::{Cell, Rect};
-use crate::layout::placement::{self, Diffusion, GroupKind, Placement, Slot};
+use crate::layout::placement::{self, Placement, Row, Slot};
 use crate::sizing::design::Tile;
 
 // ----------------------------------------------------------------------------
 // Device list
 // ----------------------------------------------------------------------------
 
+// Ports are the nets the devices use, signals in order of first use and the
+// rail last.
 #[derive(Clone, Debug)]
 pub struct Nets {
-    pub gate: Vec<String>,
-    pub drain: Vec<String>,
-    pub source: String,
     pub rail: String,
     pub ports: Vec<String>,
 }
@@ -39,40 +38,31 @@ pub struct Device {
 
 pub fn nets(tile: &Tile) -> Nets {
     let rail = tile.polarity.rail().to_string();
-    let names = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<_>>();
-    match tile.kind {
-        GroupKind::Pair => Nets {
-            gate: names(&["G1", "G2"]),
-            drain: names(&["D1", "D2"]),
-            source: "S".into(),
-            ports: names(&["G1", "G2", "D1", "D2", "S", &rail]),
-            rail,
-        },
-        GroupKind::Mirror { .. } => Nets {
-            gate: names(&["G", "G"]),
-            drain: names(&["D1", "D2"]),
-            source: rail.clone(),
-            ports: names(&["G", "D1", "D2", &rail]),
-            rail,
-        },
+    let mut ports: Vec<String> = Vec::new();
+    for device in &tile.devices {
+        for net in &device.nets {
+            if *net != rail && !ports.contains(net) {
+                ports.push(net.clone());
+            }
+        }
     }
+    ports.push(rail.clone());
+    Nets { rail, ports }
 }
 
 pub fn devices(tile: &Tile) -> Vec<Device> {
-    let nets = nets(tile);
-    tile.fingers
+    tile.devices
         .iter()
-        .enumerate()
-        .map(|(index, fingers)| Device {
-            name: format!("M{}", index + 1),
-            drain: nets.drain[index].clone(),
-            gate: nets.gate[index].clone(),
-            source: nets.source.clone(),
-            bulk: nets.rail.clone(),
+        .map(|d| Device {
+            name: d.name.clone(),
+            drain: d.nets[0].clone(),
+            gate: d.nets[1].clone(),
+            source: d.nets[2].clone(),
+            bulk: d.nets[3].clone(),
             model: tile.polarity.model(),
             finger_width_nm: tile.finger_width_nm,
             length_nm: tile.length_nm,
-            fingers: *fingers,
+            fingers: d.fingers,
         })
         .collect()
 }
@@ -99,9 +89,11 @@ impl Frame {
     }
 }
 
+// A met2 track runs from the left edge to its last via.
 struct Track {
     net: String,
     y: i64,
+    end: i64,
 }
 
 struct Drawer {
@@ -119,6 +111,8 @@ pub struct Array {
     pub cell: Cell,
     pub placement: Placement,
     pub nets: Nets,
+    // each device's drawn centroid less the array centre, nm
+    pub offsets: Vec<(f64, f64)>,
 }
 
 impl Drawer {
@@ -169,20 +163,32 @@ impl Drawer {
     // Parts common to every row
     // ------------------------------------------------------------------------
 
-    fn draw_devices(&mut self, frame: &Frame) -> (i64, i64) {
+    // Diffusion runs from column to column and stops short of a break slot,
+    // which holds no gate, so the gap across a break is one gate length.
+    fn draw_devices(&mut self, frame: &Frame, slots: &[Slot]) -> (i64, i64) {
         let w = self.width;
         let x0 = self.x_row;
         let x1 = self.x_row + self.row_length();
-        let diffusion = Rect::new(x0, 0, x1, w);
-        self.add(frame, Layer::Diff, diffusion);
-        self.add(frame, self.diff_implant(), diffusion.grow(rule::IMPLANT_AROUND_DIFF));
+        let mut start = 0;
+        for (k, slot) in slots.iter().enumerate() {
+            if *slot == Slot::Break {
+                self.add(frame, Layer::Diff, Rect::new(self.column_x(start) - CONTACT_GAP / 2, 0, self.column_x(k) + CONTACT_GAP / 2, w));
+                start = k + 1;
+            }
+        }
+        self.add(frame, Layer::Diff, Rect::new(self.column_x(start) - CONTACT_GAP / 2, 0, x1, w));
+        let row = Rect::new(x0, 0, x1, w);
+        self.add(frame, self.diff_implant(), row.grow(rule::IMPLANT_AROUND_DIFF));
         if self.polarity == Polarity::N {
-            self.add(frame, Layer::Hvntm, diffusion.grow(rule::HVNTM_AROUND_NDIFF));
+            self.add(frame, Layer::Hvntm, row.grow(rule::HVNTM_AROUND_NDIFF));
         }
 
         // gates and their contact heads
         let head = w + HEAD_GAP;
-        for k in 0..self.slots {
+        for (k, slot) in slots.iter().enumerate() {
+            if *slot == Slot::Break {
+                continue;
+            }
             let gx = self.gate_x(k);
             let gc = gx + self.length / 2;
             self.add(frame, Layer::Poly, Rect::new(gx, -POLY_END, gx + self.length, w + HEAD_TOP));
@@ -210,13 +216,15 @@ impl Drawer {
     // Active row
     // ------------------------------------------------------------------------
 
-    fn draw_active(&mut self, frame: &Frame, slots: &[Slot], nets: &Nets) -> Result<(), String> {
+    fn draw_active(&mut self, frame: &Frame, row: &Row, devices: &[Device], nets: &Nets) -> Result<(), String> {
         let w = self.width;
-        let (li_bottom, li_top) = self.draw_devices(frame);
+        let (li_bottom, li_top) = self.draw_devices(frame, &row.slots);
 
-        let (gate_nets, diff_nets) = row_nets(slots, nets)?;
-        let gate_tracks = in_port_order(&gate_nets, &nets.ports);
-        let diff_tracks = in_port_order(&diff_nets, &nets.ports);
+        let gate_nets = gate_nets(row, devices)?;
+        let diff_nets = &row.diffusions;
+        let used_gates: Vec<String> = gate_nets.iter().flatten().cloned().collect();
+        let gate_tracks = in_port_order(&used_gates, &nets.ports);
+        let diff_tracks = in_port_order(diff_nets, &nets.ports);
 
         let gate_track_y = |t: usize| w + HEAD_TOP + TRACK_GAP + TRACK / 2 + t as i64 * TRACK_PITCH;
         let diff_track_y = |t: usize| -(POLY_END + TRACK_GAP + TRACK / 2 + t as i64 * TRACK_PITCH);
@@ -232,7 +240,7 @@ impl Drawer {
                 let y = mcon_start + i as i64 * MCON_PITCH;
                 self.add(frame, Layer::Mcon, Rect::new(cx - 85, y, cx + 85, y + rule::CONTACT));
             }
-            let t = diff_tracks.iter().position(|n| n == net).unwrap();
+            let t = diff_tracks.iter().position(|n| n == net).ok_or_else(|| format!("net {net} is not a port"))?;
             let ty = diff_track_y(t);
             let top = mcon_start + mcon_span + rule::MET1_AROUND_MCON;
             self.add(frame, Layer::Met1, Rect::new(cx - STRIP / 2, ty - TRACK / 2, cx + STRIP / 2, top));
@@ -242,9 +250,10 @@ impl Drawer {
         // gate heads up to their tracks
         let head = w + HEAD_GAP;
         for (k, net) in gate_nets.iter().enumerate() {
+            let Some(net) = net else { continue };
             let gc = self.gate_x(k) + self.length / 2;
             self.add(frame, Layer::Mcon, Rect::new(gc - 85, head, gc + 85, head + rule::CONTACT));
-            let t = gate_tracks.iter().position(|n| n == net).unwrap();
+            let t = gate_tracks.iter().position(|n| n == net).ok_or_else(|| format!("net {net} is not a port"))?;
             let ty = gate_track_y(t);
             let bottom = head - rule::MET1_AROUND_MCON;
             self.add(frame, Layer::Met1, Rect::new(gc - STRIP / 2, bottom, gc + STRIP / 2, ty + TRACK / 2));
@@ -252,10 +261,14 @@ impl Drawer {
         }
 
         for (t, net) in diff_tracks.iter().enumerate() {
-            self.tracks.push(Track { net: net.clone(), y: frame.y(diff_track_y(t)) });
+            let last = diff_nets.iter().rposition(|n| n == net).unwrap();
+            let end = self.column_x(last) + TRACK / 2;
+            self.tracks.push(Track { net: net.clone(), y: frame.y(diff_track_y(t)), end });
         }
         for (t, net) in gate_tracks.iter().enumerate() {
-            self.tracks.push(Track { net: net.clone(), y: frame.y(gate_track_y(t)) });
+            let last = gate_nets.iter().rposition(|n| n.as_ref() == Some(net)).unwrap();
+            let end = self.gate_x(last) + self.length / 2 + TRACK / 2;
+            self.tracks.push(Track { net: net.clone(), y: frame.y(gate_track_y(t)), end });
         }
         Ok(())
     }
@@ -272,7 +285,8 @@ impl Drawer {
 
     fn draw_dummy(&mut self, frame: &Frame) {
         let w = self.width;
-        let (li_bottom, _) = self.draw_devices(frame);
+        let slots = vec![Slot::Dummy; self.slots];
+        let (li_bottom, _) = self.draw_devices(frame, &slots);
         let bar_bottom = w + HEAD_GAP - rule::LI_AROUND_LICON - 20;
         let bar_top = w + HEAD_TOP + RING_GAP + RING / 2;
         for j in 0..=self.slots {
@@ -288,7 +302,7 @@ impl Drawer {
     }
 
     // ------------------------------------------------------------------------
-    // Tap ring and middle strip
+    // Tap ring and strips
     // ------------------------------------------------------------------------
 
     fn draw_tap(&mut self, r: Rect, metal: bool) {
@@ -322,29 +336,20 @@ impl Drawer {
     }
 }
 
-// Gate and diffusion nets of an active row. A row-end dummy has its gate on
-// the diffusion net it shares, so gate, source and drain are one net: it
-// stays off at VGS = 0 and LVS drops it as shorted.
-fn row_nets(slots: &[Slot], nets: &Nets) -> Result<(Vec<String>, Vec<String>), String> {
-    let diff_nets: Vec<String> = placement::diffusions(slots)?
-        .iter()
-        .map(|d| match d {
-            Diffusion::Source => nets.source.clone(),
-            Diffusion::Drain(device) => nets.drain[*device].clone(),
-        })
-        .collect();
-    let last = slots.len() - 1;
-    let gate_nets = slots
+// Gate net of every slot of an active row, none in a break. A row-end dummy
+// has its gate on the diffusion net it shares, so gate, source and drain are
+// one net: it stays off at VGS = 0 and LVS drops it as shorted.
+fn gate_nets(row: &Row, devices: &[Device]) -> Result<Vec<Option<String>>, String> {
+    row.slots
         .iter()
         .enumerate()
-        .map(|(k, s)| match s {
-            Slot::Device(d) => nets.gate[*d].clone(),
-            Slot::Dummy if k == 0 => diff_nets[0].clone(),
-            Slot::Dummy if k == last => diff_nets[last + 1].clone(),
-            Slot::Dummy => nets.rail.clone(),
+        .map(|(k, slot)| match slot {
+            Slot::Device(d) => Ok(Some(devices[*d].gate.clone())),
+            Slot::Dummy if row.diffusions[k] == row.diffusions[k + 1] => Ok(Some(row.diffusions[k].clone())),
+            Slot::Dummy => Err(format!("dummy at slot {k} between {} and {}", row.diffusions[k], row.diffusions[k + 1])),
+            Slot::Break => Ok(None),
         })
-        .collect();
-    Ok((gate_nets, diff_nets))
+        .collect()
 }
 
 // Largest distance across the rows from a diffusion to its nearest tap. The
@@ -375,12 +380,106 @@ fn in_port_order(used: &[String], ports: &[String]) -> Vec<String> {
 }
 
 // ----------------------------------------------------------------------------
+// Row stack
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Stacked {
+    // active row and whether its gate heads face down
+    Row(usize, bool),
+    Middle(usize, bool),
+    Strip,
+}
+
+// Rows go in twos, heads up then down about a strip. With an odd count the
+// lower half goes the same way, a strip stands on each side of the middle row,
+// and the upper half is the lower turned over.
+pub fn stack_order(rows: usize) -> Vec<Stacked> {
+    let mut stack = Vec::new();
+    if rows % 2 == 0 {
+        for r in 0..rows {
+            stack.push(Stacked::Row(r, r % 2 == 1));
+            if r % 2 == 0 {
+                stack.push(Stacked::Strip);
+            }
+        }
+        return stack;
+    }
+    let half = rows / 2;
+    for r in 0..half {
+        stack.push(Stacked::Row(r, r % 2 == 1));
+        if r % 2 == 0 {
+            stack.push(Stacked::Strip);
+        }
+    }
+    if half % 2 == 0 {
+        stack.push(Stacked::Strip);
+    }
+    let lower = stack.clone();
+    stack.push(Stacked::Middle(half, false));
+    for item in lower.iter().rev() {
+        stack.push(match *item {
+            Stacked::Row(r, flip) => Stacked::Row(rows - 1 - r, !flip),
+            other => other,
+        });
+    }
+    stack
+}
+
+// ----------------------------------------------------------------------------
 // Tile
 // ----------------------------------------------------------------------------
 
+// Longer side over shorter side; a tile within this is taken as square enough
+pub const SQUARE_ENOUGH: f64 = 2.0;
+
+pub fn aspect(cell: &Cell) -> f64 {
+    let (w, h) = (cell.boundary.width() as f64, cell.boundary.height() as f64);
+    w.max(h) / w.min(h)
+}
+
+// Index of the shape to keep from (aspect, area) pairs: the least area among
+// those within SQUARE_ENOUGH, else the squarest; the first on a tie
+pub fn pick(shapes: &[(f64, f64)]) -> Option<usize> {
+    let square: Vec<usize> = (0..shapes.len()).filter(|&i| shapes[i].0 <= SQUARE_ENOUGH).collect();
+    let least = |list: Vec<usize>, key: &dyn Fn(usize) -> f64| list.into_iter().reduce(|a, b| if key(b) < key(a) { b } else { a });
+    if square.is_empty() {
+        least((0..shapes.len()).collect(), &|i| shapes[i].0)
+    } else {
+        least(square, &|i| shapes[i].1)
+    }
+}
+
+// Every row count the group can take is drawn, and pick keeps one.
 pub fn draw(tile: &Tile) -> Result<Array, String> {
-    let placement = placement::place(tile.kind, &tile.fingers)?;
+    let members = tile.members();
+    let choices = placement::row_choices(tile.kind, &members);
+    if choices.is_empty() {
+        let reason = placement::place(tile.kind, &members, 2).err().unwrap_or_default();
+        return Err(format!("{}: no placement: {reason}", tile.name));
+    }
+    // a row count whose drawing fails, as on tap reach, drops out
+    let mut drawn = Vec::new();
+    let mut first_error = None;
+    for rows in choices {
+        let result = placement::place(tile.kind, &members, rows).map_err(|e| format!("{}: {e}", tile.name)).and_then(|p| draw_placement(tile, p));
+        match result {
+            Ok(array) => drawn.push(array),
+            Err(e) => {
+                first_error.get_or_insert(e);
+            }
+        }
+    }
+    let shapes: Vec<(f64, f64)> = drawn.iter().map(|a| (aspect(&a.cell), a.cell.area_um2())).collect();
+    match pick(&shapes) {
+        Some(index) => Ok(drawn.swap_remove(index)),
+        None => Err(first_error.unwrap_or_else(|| format!("{}: nothing drawn", tile.name))),
+    }
+}
+
+pub fn draw_placement(tile: &Tile, placement: Placement) -> Result<Array, String> {
     let nets = nets(tile);
+    let devices = devices(tile);
     if tile.finger_width_nm < 420 || tile.length_nm < rule::MV_GATE_LENGTH {
         return Err(format!("{}: finger {} nm by {} nm is below the thick-oxide minimum", tile.name, tile.finger_width_nm, tile.length_nm));
     }
@@ -392,7 +491,7 @@ pub fn draw(tile: &Tile) -> Result<Array, String> {
         polarity: tile.polarity,
         length: tile.length_nm,
         width: tile.finger_width_nm,
-        slots: placement.rows[0].len(),
+        slots: placement.width(),
         x_row,
         tracks: Vec::new(),
     };
@@ -400,34 +499,57 @@ pub fn draw(tile: &Tile) -> Result<Array, String> {
     // track counts of each active row
     let mut counts = Vec::new();
     for row in placement.active_rows() {
-        let (gates, diffs) = row_nets(row, &nets)?;
-        counts.push((in_port_order(&gates, &nets.ports).len(), in_port_order(&diffs, &nets.ports).len()));
+        let gates: Vec<String> = gate_nets(row, &devices).map_err(|e| format!("{}: {e}", tile.name))?.into_iter().flatten().collect();
+        counts.push((in_port_order(&gates, &nets.ports).len(), in_port_order(&row.diffusions, &nets.ports).len()));
     }
 
-    // bottom ring, dummy row, row A, tap strip, row B, dummy row, top ring
-    let rows = &placement.rows;
+    // Bottom ring and dummy row, the active rows with their gate heads facing
+    // a tap strip, then the top dummy row and ring. An odd middle row sits
+    // alone between two strips with its diffusion on the array's centre, and
+    // the rows above it mirror those below, so the drawn centroids match the
+    // placement's.
+    let active: Vec<&Row> = placement.active_rows().collect();
+    let stack = stack_order(active.len());
     let mut y = RING + RING_GAP;
     let mut tap_rows = vec![(0, RING)];
 
     let bottom_dummy = Frame { base: y + d.width + HEAD_TOP, flip: true };
     d.draw_dummy(&bottom_dummy);
     let mut diffusion_rows = vec![(bottom_dummy.y(d.width), bottom_dummy.y(0))];
-    y += d.dummy_height() + ROW_GAP;
+    let gap_before = |item: Option<&Stacked>| if matches!(item, Some(Stacked::Strip)) { STRIP_GAP } else { ROW_GAP };
+    y += d.dummy_height() + gap_before(stack.first());
 
-    let (bottom_a, top_a) = d.active_extent(counts[0].0, counts[0].1);
-    let frame_a = Frame { base: y - bottom_a, flip: false };
-    d.draw_active(&frame_a, &rows[1], &nets)?;
-    diffusion_rows.push((frame_a.y(0), frame_a.y(d.width)));
-    y = frame_a.y(top_a) + STRIP_GAP;
-
-    tap_rows.push((y, y + RING));
-    y += RING + STRIP_GAP;
-
-    let (bottom_b, top_b) = d.active_extent(counts[1].0, counts[1].1);
-    let frame_b = Frame { base: y + top_b, flip: true };
-    d.draw_active(&frame_b, &rows[2], &nets)?;
-    diffusion_rows.push((frame_b.y(d.width), frame_b.y(0)));
-    y = frame_b.y(bottom_b) + ROW_GAP;
+    let mut centres = vec![0i64; active.len()];
+    for (index, item) in stack.iter().enumerate() {
+        let gap = gap_before(stack.get(index + 1));
+        match *item {
+            Stacked::Strip => {
+                tap_rows.push((y, y + RING));
+                y += RING + STRIP_GAP;
+            }
+            Stacked::Row(r, flip) | Stacked::Middle(r, flip) => {
+                let (bottom, top) = d.active_extent(counts[r].0, counts[r].1);
+                let frame = if matches!(item, Stacked::Middle(..)) {
+                    let half = (d.width / 2 - bottom).max(top - d.width / 2);
+                    let frame = Frame { base: y + half - d.width / 2, flip };
+                    y += 2 * half + gap;
+                    frame
+                } else if flip {
+                    let frame = Frame { base: y + top, flip };
+                    y = frame.y(bottom) + gap;
+                    frame
+                } else {
+                    let frame = Frame { base: y - bottom, flip };
+                    y = frame.y(top) + gap;
+                    frame
+                };
+                d.draw_active(&frame, active[r], &devices, &nets).map_err(|e| format!("{}: {e}", tile.name))?;
+                let (low, high) = (frame.y(0).min(frame.y(d.width)), frame.y(0).max(frame.y(d.width)));
+                diffusion_rows.push((low, high));
+                centres[r] = low + high;
+            }
+        }
+    }
 
     let top_dummy = Frame { base: y + POLY_END, flip: false };
     d.draw_dummy(&top_dummy);
@@ -436,13 +558,34 @@ pub fn draw(tile: &Tile) -> Result<Array, String> {
     tap_rows.push((y, y + RING));
     let height = y + RING;
 
+    // Drawn centroids: gate centres across, diffusion centres up. Positions
+    // are kept doubled so the sums stay whole.
+    let mut offsets = Vec::new();
+    let last = placement.width() - 1;
+    let centre_x = d.gate_x(0) + d.gate_x(last) + d.length;
+    let centre_y = (centres[0] + centres[active.len() - 1]) as f64 / 2.0;
+    for device in 0..devices.len() {
+        let (mut count, mut sx, mut sy) = (0i64, 0i64, 0i64);
+        for (r, row) in active.iter().enumerate() {
+            for (k, slot) in row.slots.iter().enumerate() {
+                if *slot == Slot::Device(device) {
+                    count += 1;
+                    sx += 2 * d.gate_x(k) + d.length;
+                    sy += centres[r];
+                }
+            }
+        }
+        let n = count.max(1) as f64;
+        offsets.push(((sx as f64 / n - centre_x as f64) / 2.0, (sy as f64 / n - centre_y) / 2.0));
+    }
+
     // every diffusion within reach of a tap, for latch-up
     let worst = farthest_from_tap(&diffusion_rows, &tap_rows)?;
     if worst > rule::TAP_REACH {
         return Err(format!("{}: diffusion lies {worst} nm from the nearest tap", tile.name));
     }
 
-    // ring and strip
+    // ring and strips
     let width = d.x_row + d.row_length() + SIDE_GAP + RING;
     let ring = [
         Rect::new(0, 0, width, RING),
@@ -455,12 +598,13 @@ pub fn draw(tile: &Tile) -> Result<Array, String> {
         d.draw_tap(r, true);
         d.contacts_along(r, true, &mut seen);
     }
-    let strip = Rect::new(0, tap_rows[1].0, width, tap_rows[1].1);
-    d.draw_tap(strip, false);
-    d.contacts_along(Rect::new(RING, strip.y0, width - RING, strip.y1), false, &mut seen);
+    let strips: Vec<Rect> = tap_rows[1..tap_rows.len() - 1].iter().map(|(y0, y1)| Rect::new(0, *y0, width, *y1)).collect();
+    for strip in &strips {
+        d.draw_tap(*strip, false);
+        d.contacts_along(Rect::new(RING, strip.y0, width - RING, strip.y1), false, &mut seen);
+    }
 
     // tracks, straps and ports
-    let row_end = d.x_row + d.row_length();
     let strap_x = |net: &str| RING + RING_GAP + straps.iter().position(|s| s == net).unwrap() as i64 * STRAP_PITCH + STRAP / 2;
     for net in &straps {
         let ys: Vec<i64> = d.tracks.iter().filter(|t| &t.net == net).map(|t| t.y).collect();
@@ -471,9 +615,9 @@ pub fn draw(tile: &Tile) -> Result<Array, String> {
         let x = strap_x(net);
         d.cell.add(Layer::Met1, Rect::new(x - STRAP / 2, low - TRACK / 2, x + STRAP / 2, high + TRACK / 2));
     }
-    // rail port on the ring beside the middle strip, clear of every track
+    // rail port on the ring beside the first strip, clear of every track
     let mut ported = BTreeSet::from([nets.rail.clone()]);
-    let rail_y = (strip.y0 + strip.y1) / 2;
+    let rail_y = (strips[0].y0 + strips[0].y1) / 2;
     d.cell.add(Layer::Met2, Rect::new(-EDGE, rail_y - TRACK / 2, RING, rail_y + TRACK / 2));
     d.cell.add(Layer::Via, Rect::centred(RING / 2, rail_y, rule::VIA, rule::VIA));
     d.cell.pin(&nets.rail, Layer::Met2, Rect::new(-EDGE, rail_y - TRACK / 2, RING, rail_y + TRACK / 2));
@@ -482,7 +626,7 @@ pub fn draw(tile: &Tile) -> Result<Array, String> {
     for track in &tracks {
         let via_x = if track.net == nets.rail { RING / 2 } else { strap_x(&track.net) };
         let start = if ported.insert(track.net.clone()) { -EDGE } else { via_x - STRAP / 2 };
-        d.cell.add(Layer::Met2, Rect::new(start, track.y - TRACK / 2, row_end, track.y + TRACK / 2));
+        d.cell.add(Layer::Met2, Rect::new(start, track.y - TRACK / 2, track.end, track.y + TRACK / 2));
         d.cell.add(Layer::Via, Rect::centred(via_x, track.y, rule::VIA, rule::VIA));
         if start == -EDGE {
             d.cell.pin(&track.net, Layer::Met2, Rect::new(-EDGE, track.y - TRACK / 2, RING, track.y + TRACK / 2));
@@ -505,7 +649,7 @@ pub fn draw(tile: &Tile) -> Result<Array, String> {
 
     let mut cell = d.cell;
     shift(&mut cell, EDGE, EDGE);
-    Ok(Array { cell, placement, nets })
+    Ok(Array { cell, placement, nets, offsets })
 }
 
 // moves the cell so its boundary starts at the origin
@@ -542,6 +686,42 @@ mod tests {
         assert_eq!(forward, backward);
         let turned = [(40_000, 40_600), (0, 600)];
         assert_eq!(farthest_from_tap(&[near, far], &turned).unwrap(), 14_400);
+    }
+
+    #[test]
+    fn pick_takes_the_least_square_enough_area_in_either_order() {
+        assert_eq!(pick(&[(1.5, 100.0), (1.2, 90.0)]), Some(1));
+        assert_eq!(pick(&[(1.2, 90.0), (1.5, 100.0)]), Some(0));
+        assert_eq!(pick(&[(2.5, 50.0), (1.5, 100.0)]), Some(1));
+        assert_eq!(pick(&[(1.5, 100.0), (2.5, 50.0)]), Some(0));
+        assert_eq!(pick(&[(SQUARE_ENOUGH, 100.0), (SQUARE_ENOUGH + 0.01, 50.0)]), Some(0));
+    }
+
+    #[test]
+    fn pick_takes_the_squarest_when_none_is_square_enough() {
+        assert_eq!(pick(&[(4.0, 50.0), (3.0, 100.0)]), Some(1));
+        assert_eq!(pick(&[(3.0, 100.0), (4.0, 50.0)]), Some(0));
+        assert_eq!(pick(&[(3.0, 100.0), (3.0, 50.0)]), Some(0));
+        assert_eq!(pick(&[]), None);
+    }
+
+    #[test]
+    fn odd_stacks_turn_about_the_middle_row() {
+        use Stacked::*;
+        assert_eq!(stack_order(1), vec![Strip, Middle(0, false), Strip]);
+        assert_eq!(stack_order(2), vec![Row(0, false), Strip, Row(1, true)]);
+        assert_eq!(stack_order(3), vec![Row(0, false), Strip, Middle(1, false), Strip, Row(2, true)]);
+        assert_eq!(
+            stack_order(5),
+            vec![Row(0, false), Strip, Row(1, true), Strip, Middle(2, false), Strip, Row(3, false), Strip, Row(4, true)]
+        );
+        for rows in 1..=12 {
+            let stack = stack_order(rows);
+            let placed: Vec<usize> = stack.iter().filter_map(|s| match s { Row(r, _) | Middle(r, _) => Some(*r), Strip => None }).collect();
+            assert_eq!(placed, (0..rows).collect::<Vec<_>>(), "{rows}");
+            let turned: Vec<Stacked> = stack.iter().rev().map(|s| match *s { Row(r, f) => Row(rows - 1 - r, !f), other => other }).collect();
+            assert_eq!(turned, stack, "{rows}");
+        }
     }
 
     #[test]

@@ -2,6 +2,7 @@
 // tiles.rs         writes every tile's views
 // ----------------------------------------------------------------------------
 
+use std::fmt::Write;
 use std::fs;
 use std::path::Path;
 
@@ -28,11 +29,23 @@ pub fn build(tiles: &[Tile]) -> Result<Vec<TileViews>, String> {
             gds: views::gds_bytes(&drawn.cell)?,
             lef: views::lef_text(&drawn.cell, &[&drawn.nets.rail])?,
             spice: views::spice_subckt(&tile.name, &drawn.nets.ports, &devices),
-            placement: drawn.placement.report(&tile.name),
+            placement: report(&drawn),
             area_um2: drawn.cell.area_um2(),
         });
     }
     Ok(all)
+}
+
+// The placement in slots and rows, then as drawn in um
+fn report(drawn: &array::Array) -> String {
+    let mut text = drawn.placement.report(&drawn.cell.name);
+    let (w, h) = (drawn.cell.boundary.width() as f64 / 1000.0, drawn.cell.boundary.height() as f64 / 1000.0);
+    writeln!(text, "drawn {w:.3} by {h:.3} um, {:.1} um2, aspect {:.2}", w * h, array::aspect(&drawn.cell)).unwrap();
+    writeln!(text, "device   drawn offset x (um)        y").unwrap();
+    for (member, (x, y)) in drawn.placement.members.iter().zip(&drawn.offsets) {
+        writeln!(text, "{:<10} {:>18.4} {:>8.4}", member.name, x / 1000.0, y / 1000.0).unwrap();
+    }
+    text
 }
 
 // Everything is built in memory first, so a failure leaves no partial output.

@@ -7,7 +7,7 @@ use std::path::Path;
 
 use crate::kit::Polarity;
 use crate::kit::devices::{MIN_LENGTH_NM, MIN_WIDTH_NM};
-use crate::layout::placement::{self, GroupKind};
+use crate::layout::placement::{self, GroupKind, Member};
 use crate::sizing::inputs::{plain_name, Source};
 
 pub use crate::sizing::inputs::InputError as DesignError;
@@ -151,6 +151,8 @@ pub struct SizedDevice {
     pub w_um: f64,
     pub l_um: f64,
     pub fingers: u32,
+    // drain, gate, source, bulk
+    pub nets: Vec<String>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -187,14 +189,30 @@ pub struct Sizes {
 // ----------------------------------------------------------------------------
 
 #[derive(Clone, Debug)]
+pub struct TileDevice {
+    pub name: String,
+    // drain, gate, source, bulk
+    pub nets: [String; 4],
+    pub fingers: u32,
+}
+
+#[derive(Clone, Debug)]
 pub struct Tile {
     pub name: String,
     pub kind: GroupKind,
     pub polarity: Polarity,
     pub length_nm: i64,
     pub finger_width_nm: i64,
-    // fingers of each matched device, in device order
-    pub fingers: Vec<u32>,
+    pub devices: Vec<TileDevice>,
+}
+
+impl Tile {
+    pub fn members(&self) -> Vec<Member> {
+        self.devices
+            .iter()
+            .map(|d| Member { name: d.name.clone(), fingers: d.fingers, drain: d.nets[0].clone(), source: d.nets[2].clone() })
+            .collect()
+    }
 }
 
 pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
@@ -206,12 +224,20 @@ pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
 
     // names become file, cell and SPICE names
     for (index, device) in sizes.device.iter().enumerate() {
+        let fail = |key: &str, message: String| source.entry_error("device", index, &device.name, key, message);
         if !plain_name(&device.name) {
-            return Err(source.entry_error("device", index, &device.name, "name", "a device name is a letter followed by letters, digits and underscores"));
+            return Err(fail("name", "a device name is a letter followed by letters, digits and underscores".into()));
+        }
+        if device.nets.len() != 4 {
+            return Err(fail("nets", format!("{} nets given, not drain, gate, source and bulk", device.nets.len())));
+        }
+        if let Some(net) = device.nets.iter().find(|n| !plain_name(n)) {
+            return Err(fail("nets", format!("'{net}' is not a net name: a letter followed by letters, digits and underscores")));
         }
     }
 
     let mut tiles = Vec::new();
+    let mut owner: Vec<(&str, &str)> = Vec::new();
     for (index, tile) in sizes.tile.iter().enumerate() {
         let tile_error = |key: &str, message: String| source.entry_error("tile", index, &tile.name, key, message);
         if !plain_name(&tile.name) {
@@ -225,47 +251,79 @@ pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
                 .enumerate()
                 .find(|(_, d)| &d.name == name)
                 .ok_or_else(|| tile_error("devices", format!("no device '{name}'")))?;
+            if let Some((_, other)) = owner.iter().find(|(n, _)| n == name) {
+                return Err(tile_error("devices", format!("device '{name}' is already in tile '{other}'")));
+            }
+            owner.push((name, &tile.name));
             members.push((d, device));
         }
-        if members.len() != 2 {
-            return Err(tile_error("devices", format!("a tile holds two devices, not {}", members.len())));
-        }
-        let device_error = |d: usize, key: &str, message: String| source.entry_error("device", d, &sizes.device[d].name, key, message);
-        let (first_index, first) = members[0];
-        let polarity = Polarity::from_short_name(&first.model)
-            .ok_or_else(|| device_error(first_index, "model", format!("unknown device '{}'", first.model)))?;
-        let length_nm = to_grid(first.l_um)
-            .filter(|l| *l >= MIN_LENGTH_NM)
-            .ok_or_else(|| device_error(first_index, "l_um", format!("{} um is not a length of 0.5 um or more on the 5 nm grid", first.l_um)))?;
-        for (d, device) in &members {
-            if device.model != first.model || device.l_um != first.l_um {
-                return Err(device_error(*d, "l_um", "matched devices differ in model or length".into()));
-            }
-            let drawn = device.fingers as f64 * sizes.finger_width_um;
-            if (drawn - device.w_um).abs() > 1e-6 {
-                return Err(device_error(*d, "w_um", format!("{} um is not {} fingers of {} um", device.w_um, device.fingers, sizes.finger_width_um)));
-            }
-        }
-        let fingers: Vec<u32> = members.iter().map(|(_, d)| d.fingers).collect();
         let kind = match tile.kind.as_str() {
             "pair" => GroupKind::Pair,
-            "mirror" => {
-                if fingers[1] % fingers[0] != 0 {
-                    return Err(tile_error("devices", format!("fingers {fingers:?} are not a 1:k mirror")));
-                }
-                GroupKind::Mirror { ratio: fingers[1] / fingers[0] }
-            }
+            "ratio" => GroupKind::Ratio,
+            "loose" => GroupKind::Loose,
             other => return Err(tile_error("kind", format!("unknown kind '{other}'"))),
         };
-        let (last_index, _) = members[1];
-        if kind == GroupKind::Pair && fingers[0] != fingers[1] {
-            return Err(device_error(last_index, "fingers", format!("pair sides of {} and {} fingers", fingers[0], fingers[1])));
-        }
-        placement::check_fingers(kind, fingers[0]).map_err(|m| device_error(first_index, "fingers", m))?;
-        tiles.push(Tile { name: tile.name.clone(), kind, polarity, length_nm, finger_width_nm, fingers });
+        tiles.push(mos_tile(&source, &sizes, index, kind, &members, finger_width_nm)?);
     }
     if tiles.is_empty() {
         return Err(source.error(None, "key 'tile'", "no tile is given"));
     }
     Ok(tiles)
+}
+
+// One MOS array: one model, one length, every bulk on the tile's own rail
+fn mos_tile(source: &Source, sizes: &Sizes, index: usize, kind: GroupKind, members: &[(usize, &SizedDevice)], finger_width_nm: i64) -> Result<Tile, DesignError> {
+    let tile = &sizes.tile[index];
+    let tile_error = |key: &str, message: String| source.entry_error("tile", index, &tile.name, key, message);
+    let device_error = |d: usize, key: &str, message: String| source.entry_error("device", d, &sizes.device[d].name, key, message);
+    let least = if kind == GroupKind::Loose { 1 } else { 2 };
+    if members.len() < least || members.len() > placement::MOST_DEVICES || (kind == GroupKind::Pair && members.len() != 2) {
+        let wanted = match kind {
+            GroupKind::Pair => "two devices".to_string(),
+            _ => format!("{least} to {} devices", placement::MOST_DEVICES),
+        };
+        return Err(tile_error("devices", format!("a {} tile holds {wanted}, not {}", tile.kind, members.len())));
+    }
+
+    let (first_index, first) = members[0];
+    let polarity = Polarity::from_short_name(&first.model)
+        .ok_or_else(|| device_error(first_index, "model", format!("unknown device '{}'", first.model)))?;
+    let length_nm = to_grid(first.l_um)
+        .filter(|l| *l >= MIN_LENGTH_NM)
+        .ok_or_else(|| device_error(first_index, "l_um", format!("{} um is not a length of 0.5 um or more on the 5 nm grid", first.l_um)))?;
+    let mut devices = Vec::new();
+    for (d, device) in members {
+        if device.model != first.model || device.l_um != first.l_um {
+            return Err(device_error(*d, "l_um", "devices of one tile differ in model or length".into()));
+        }
+        let drawn = device.fingers as f64 * sizes.finger_width_um;
+        if device.fingers == 0 || (drawn - device.w_um).abs() > 1e-6 {
+            return Err(device_error(*d, "w_um", format!("{} um is not {} fingers of {} um", device.w_um, device.fingers, sizes.finger_width_um)));
+        }
+        if device.nets[3] != polarity.rail() {
+            return Err(device_error(*d, "nets", format!("bulk on '{}': the tile ties every bulk to {}", device.nets[3], polarity.rail())));
+        }
+        let nets = [device.nets[0].clone(), device.nets[1].clone(), device.nets[2].clone(), device.nets[3].clone()];
+        devices.push(TileDevice { name: device.name.clone(), nets, fingers: device.fingers });
+    }
+
+    match kind {
+        GroupKind::Pair => {
+            let (last_index, last) = members[1];
+            if first.fingers != last.fingers {
+                return Err(device_error(last_index, "fingers", format!("pair sides of {} and {} fingers", first.fingers, last.fingers)));
+            }
+            placement::check_fingers(first.fingers).map_err(|m| device_error(first_index, "fingers", m))?;
+        }
+        GroupKind::Ratio => {
+            let odd: Vec<&(usize, &SizedDevice)> = members.iter().filter(|(_, d)| d.fingers % 2 == 1).collect();
+            if odd.len() > 1 {
+                let names: Vec<&str> = odd.iter().map(|(_, d)| d.name.as_str()).collect();
+                let message = format!("devices {} have odd finger counts: a ratio tile centres at most one odd count (design review DR-8)", names.join(", "));
+                return Err(device_error(odd[1].0, "fingers", message));
+            }
+        }
+        GroupKind::Loose => {}
+    }
+    Ok(Tile { name: tile.name.clone(), kind, polarity, length_nm, finger_width_nm, devices })
 }

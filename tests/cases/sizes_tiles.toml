@@ -1,23 +1,178 @@
-# A sizing database with the three matched tiles of the buffer
+# Generated: the sizing database that `make` writes to build/dac_buffer/sizes.toml,
+# copied unchanged below, with the eight MOS tiles of the buffer
+# Sizing database of dac_buffer, written by `kudzu-sizer size`
 finger_width_um = 6
-resistor = []
-capacitor = []
 
 [[device]]
-name    = "mnip"
-role    = "input_n"
-model   = "nfet_g5v0d10v5"
-w_um    = 72
+name    = "mpb2"
+role    = "reference"
+model   = "pfet_g5v0d10v5"
+w_um    = 6
 l_um    = 2
-fingers = 12
+fingers = 1
+nets    = ["nbp", "nbp", "VDD", "VDD"]
 
 [[device]]
-name    = "mnin"
-role    = "input_n"
-model   = "nfet_g5v0d10v5"
-w_um    = 72
+name    = "mpb1"
+role    = "reference"
+model   = "pfet_g5v0d10v5"
+w_um    = 6
 l_um    = 2
-fingers = 12
+fingers = 1
+nets    = ["nb1", "nbp", "VDD", "VDD"]
+
+[[device]]
+name    = "mb1"
+role    = "reference"
+model   = "nfet_g5v0d10v5"
+w_um    = 12
+l_um    = 2
+fingers = 2
+nets    = ["nb1", "nr", "VSS", "VSS"]
+
+[[device]]
+name    = "mb2"
+role    = "reference"
+model   = "nfet_g5v0d10v5"
+w_um    = 12
+l_um    = 2
+fingers = 2
+nets    = ["nbp", "nb1", "nr", "VSS"]
+
+[[device]]
+name    = "ms3"
+role    = "startup"
+model   = "nfet_g5v0d10v5"
+w_um    = 24
+l_um    = 2
+fingers = 4
+nets    = ["ns", "nb1", "VSS", "VSS"]
+
+[[device]]
+name    = "ms1"
+role    = "startup"
+model   = "nfet_g5v0d10v5"
+w_um    = 6
+l_um    = 2
+fingers = 1
+nets    = ["nbp", "ns", "VSS", "VSS"]
+
+[[device]]
+name    = "mpn"
+role    = "bias"
+model   = "pfet_g5v0d10v5"
+w_um    = 6
+l_um    = 2
+fingers = 1
+nets    = ["nbn", "nbp", "VDD", "VDD"]
+
+[[device]]
+name    = "mnr"
+role    = "bias"
+model   = "nfet_g5v0d10v5"
+w_um    = 6
+l_um    = 2
+fingers = 1
+nets    = ["nbn", "nbn", "VSS", "VSS"]
+
+[[device]]
+name    = "mpcn"
+role    = "bias"
+model   = "pfet_g5v0d10v5"
+w_um    = 6
+l_um    = 2
+fingers = 1
+nets    = ["vcn", "nbp", "VDD", "VDD"]
+
+[[device]]
+name    = "mncb"
+role    = "cascode_bias"
+model   = "nfet_g5v0d10v5"
+w_um    = 6
+l_um    = 0.8
+fingers = 1
+nets    = ["vcn", "vcn", "ncr", "VSS"]
+
+[[device]]
+name    = "mncp"
+role    = "bias"
+model   = "nfet_g5v0d10v5"
+w_um    = 6
+l_um    = 2
+fingers = 1
+nets    = ["vcp", "nbn", "VSS", "VSS"]
+
+[[device]]
+name    = "mpcb"
+role    = "cascode_bias"
+model   = "pfet_g5v0d10v5"
+w_um    = 6
+l_um    = 0.8
+fingers = 1
+nets    = ["vcp", "vcp", "pcr", "VDD"]
+
+[[device]]
+name    = "mnsp"
+role    = "stack_source"
+model   = "nfet_g5v0d10v5"
+w_um    = 54
+l_um    = 2
+fingers = 9
+nets    = ["vabp", "nbn", "VSS", "VSS"]
+
+[[device]]
+name    = "msp1"
+role    = "stack"
+model   = "pfet_g5v0d10v5"
+w_um    = 168
+l_um    = 1
+fingers = 28
+nets    = ["sp1", "sp1", "VDD", "VDD"]
+
+[[device]]
+name    = "msp2"
+role    = "stack"
+model   = "pfet_g5v0d10v5"
+w_um    = 168
+l_um    = 1
+fingers = 28
+nets    = ["vabp", "vabp", "sp1", "VDD"]
+
+[[device]]
+name    = "mpsn"
+role    = "stack_source"
+model   = "pfet_g5v0d10v5"
+w_um    = 54
+l_um    = 2
+fingers = 9
+nets    = ["vabn", "nbp", "VDD", "VDD"]
+
+[[device]]
+name    = "msn1"
+role    = "stack"
+model   = "nfet_g5v0d10v5"
+w_um    = 96
+l_um    = 1
+fingers = 16
+nets    = ["sn1", "sn1", "VSS", "VSS"]
+
+[[device]]
+name    = "msn2"
+role    = "stack"
+model   = "nfet_g5v0d10v5"
+w_um    = 96
+l_um    = 1
+fingers = 16
+nets    = ["vabn", "vabn", "sn1", "VSS"]
+
+[[device]]
+name    = "mpt"
+role    = "tail"
+model   = "pfet_g5v0d10v5"
+w_um    = 48
+l_um    = 2
+fingers = 8
+nets    = ["ptail", "nbp", "VDD", "VDD"]
 
 [[device]]
 name    = "mpip"
@@ -26,6 +181,7 @@ model   = "pfet_g5v0d10v5"
 w_um    = 144
 l_um    = 2
 fingers = 24
+nets    = ["fn2", "INP", "ptail", "VDD"]
 
 [[device]]
 name    = "mpin"
@@ -34,22 +190,278 @@ model   = "pfet_g5v0d10v5"
 w_um    = 144
 l_um    = 2
 fingers = 24
+nets    = ["fn1", "INN", "ptail", "VDD"]
+
+[[device]]
+name    = "msw"
+role    = "switch"
+model   = "pfet_g5v0d10v5"
+w_um    = 48
+l_um    = 2
+fingers = 8
+nets    = ["nsw", "vref", "ptail", "VDD"]
+
+[[device]]
+name    = "mn6"
+role    = "switch_mirror"
+model   = "nfet_g5v0d10v5"
+w_um    = 24
+l_um    = 2
+fingers = 4
+nets    = ["nsw", "nsw", "VSS", "VSS"]
+
+[[device]]
+name    = "mn7"
+role    = "switch_mirror"
+model   = "nfet_g5v0d10v5"
+w_um    = 24
+l_um    = 2
+fingers = 4
+nets    = ["ntail", "nsw", "VSS", "VSS"]
+
+[[device]]
+name    = "mnip"
+role    = "input_n"
+model   = "nfet_g5v0d10v5"
+w_um    = 72
+l_um    = 2
+fingers = 12
+nets    = ["fp2", "INP", "ntail", "VSS"]
+
+[[device]]
+name    = "mnin"
+role    = "input_n"
+model   = "nfet_g5v0d10v5"
+w_um    = 72
+l_um    = 2
+fingers = 12
+nets    = ["fp1", "INN", "ntail", "VSS"]
+
+[[device]]
+name    = "mn8"
+role    = "injection"
+model   = "nfet_g5v0d10v5"
+w_um    = 6
+l_um    = 2
+fingers = 1
+nets    = ["ninj", "nsw", "VSS", "VSS"]
+
+[[device]]
+name    = "mpd"
+role    = "injection"
+model   = "pfet_g5v0d10v5"
+w_um    = 12
+l_um    = 2
+fingers = 2
+nets    = ["ninj", "ninj", "VDD", "VDD"]
+
+[[device]]
+name    = "mpi1"
+role    = "injection"
+model   = "pfet_g5v0d10v5"
+w_um    = 24
+l_um    = 2
+fingers = 4
+nets    = ["fp1", "ninj", "VDD", "VDD"]
+
+[[device]]
+name    = "mpi2"
+role    = "injection"
+model   = "pfet_g5v0d10v5"
+w_um    = 24
+l_um    = 2
+fingers = 4
+nets    = ["fp2", "ninj", "VDD", "VDD"]
 
 [[device]]
 name    = "mp1"
 role    = "source_top"
 model   = "pfet_g5v0d10v5"
-w_um    = 24
-l_um    = 4
-fingers = 4
+w_um    = 48
+l_um    = 2
+fingers = 8
+nets    = ["fp1", "nbp", "VDD", "VDD"]
 
 [[device]]
 name    = "mp2"
 role    = "source_top"
 model   = "pfet_g5v0d10v5"
+w_um    = 48
+l_um    = 2
+fingers = 8
+nets    = ["fp2", "nbp", "VDD", "VDD"]
+
+[[device]]
+name    = "mpc1"
+role    = "cascode_p"
+model   = "pfet_g5v0d10v5"
 w_um    = 24
-l_um    = 4
+l_um    = 0.8
 fingers = 4
+nets    = ["la", "vcp", "fp1", "VDD"]
+
+[[device]]
+name    = "mpc2"
+role    = "cascode_p"
+model   = "pfet_g5v0d10v5"
+w_um    = 24
+l_um    = 0.8
+fingers = 4
+nets    = ["na", "vcp", "fp2", "VDD"]
+
+[[device]]
+name    = "mnc1"
+role    = "cascode_n"
+model   = "nfet_g5v0d10v5"
+w_um    = 12
+l_um    = 0.8
+fingers = 2
+nets    = ["lb", "vcn", "fn1", "VSS"]
+
+[[device]]
+name    = "mnc2"
+role    = "cascode_n"
+model   = "nfet_g5v0d10v5"
+w_um    = 12
+l_um    = 0.8
+fingers = 2
+nets    = ["nb", "vcn", "fn2", "VSS"]
+
+[[device]]
+name    = "mn1"
+role    = "mirror_bottom"
+model   = "nfet_g5v0d10v5"
+w_um    = 36
+l_um    = 2
+fingers = 6
+nets    = ["fn1", "lb", "VSS", "VSS"]
+
+[[device]]
+name    = "mn2"
+role    = "mirror_bottom"
+model   = "nfet_g5v0d10v5"
+w_um    = 36
+l_um    = 2
+fingers = 6
+nets    = ["fn2", "lb", "VSS", "VSS"]
+
+[[device]]
+name    = "mfp"
+role    = "floating"
+model   = "pfet_g5v0d10v5"
+w_um    = 42
+l_um    = 1
+fingers = 7
+nets    = ["lb", "vabp", "la", "VDD"]
+
+[[device]]
+name    = "mfn"
+role    = "floating"
+model   = "nfet_g5v0d10v5"
+w_um    = 24
+l_um    = 1
+fingers = 4
+nets    = ["la", "vabn", "lb", "VSS"]
+
+[[device]]
+name    = "mab1"
+role    = "class_ab"
+model   = "pfet_g5v0d10v5"
+w_um    = 168
+l_um    = 1
+fingers = 28
+nets    = ["nb", "vabp", "na", "VDD"]
+
+[[device]]
+name    = "mab2"
+role    = "class_ab"
+model   = "nfet_g5v0d10v5"
+w_um    = 96
+l_um    = 1
+fingers = 16
+nets    = ["na", "vabn", "nb", "VSS"]
+
+[[device]]
+name    = "mop"
+role    = "output_p"
+model   = "pfet_g5v0d10v5"
+w_um    = 396
+l_um    = 1
+fingers = 66
+nets    = ["OUT", "na", "VDD", "VDD"]
+
+[[device]]
+name    = "mon"
+role    = "output_n"
+model   = "nfet_g5v0d10v5"
+w_um    = 108
+l_um    = 1
+fingers = 18
+nets    = ["OUT", "nb", "VSS", "VSS"]
+
+[[resistor]]
+name  = "rb"
+role  = "reference"
+model = "res_xhigh_po"
+w_um  = 0.69
+l_um  = 173.3
+value = 546670.3
+
+[[resistor]]
+name  = "rsu"
+role  = "startup"
+model = "res_xhigh_po"
+w_um  = 0.35
+l_um  = 406.76
+value = 3000000.0
+
+[[resistor]]
+name  = "rcn"
+role  = "cascode_bias"
+model = "res_xhigh_po"
+w_um  = 0.69
+l_um  = 94.22
+value = 297227.8
+
+[[resistor]]
+name  = "rcp"
+role  = "cascode_bias"
+model = "res_xhigh_po"
+w_um  = 0.69
+l_um  = 105.72
+value = 333503.2
+
+[[resistor]]
+name  = "rv1"
+role  = "switch_reference"
+model = "res_xhigh_po"
+w_um  = 0.35
+l_um  = 258.71
+value = 1908000.0
+
+[[resistor]]
+name  = "rv2"
+role  = "switch_reference"
+model = "res_xhigh_po"
+w_um  = 0.35
+l_um  = 229.42
+value = 1692000.0
+
+[[capacitor]]
+name  = "ccp"
+role  = "miller_p"
+model = "cap_mim_m3_1"
+w_um  = 13.66
+l_um  = 13.66
+value = 3.7319e-13
+
+[[capacitor]]
+name  = "ccn"
+role  = "miller_n"
+model = "cap_mim_m3_1"
+w_um  = 34.76
+l_um  = 34.76
+value = 2.4165e-12
 
 [[tile]]
 name    = "nmos_pair"
@@ -62,6 +474,32 @@ kind    = "pair"
 devices = ["mpip", "mpin"]
 
 [[tile]]
-name    = "pmos_mirror"
-kind    = "mirror"
-devices = ["mp1", "mp2"]
+name    = "pmos_sources"
+kind    = "ratio"
+devices = ["mp1", "mp2", "mpi1", "mpi2", "mpd"]
+
+[[tile]]
+name    = "nmos_sources"
+kind    = "ratio"
+devices = ["mn1", "mn2"]
+
+[[tile]]
+name    = "pmos_cascodes"
+kind    = "ratio"
+devices = ["mpc1", "mpc2"]
+
+[[tile]]
+name    = "nmos_cascodes"
+kind    = "ratio"
+devices = ["mnc1", "mnc2"]
+
+[[tile]]
+name    = "output_pmos"
+kind    = "ratio"
+devices = ["mop", "msp1", "msp2", "mab1", "mfp"]
+
+[[tile]]
+name    = "output_nmos"
+kind    = "ratio"
+devices = ["mon", "msn1", "msn2", "mab2", "mfn"]
+

@@ -1,4 +1,4 @@
-# A sizing database with a zero width on line 26
+# A sizing database with a zero width on line 28
 finger_width_um = 6
 resistor = []
 capacitor = []
@@ -10,6 +10,7 @@ model   = "nfet_g5v0d10v5"
 w_um    = 72
 l_um    = 2
 fingers = 12
+nets    = ["fp2", "INP", "ntail", "VSS"]
 
 [[device]]
 name    = "mnin"
@@ -18,6 +19,7 @@ model   = "nfet_g5v0d10v5"
 w_um    = 72
 l_um    = 2
 fingers = 12
+nets    = ["fp1", "INN", "ntail", "VSS"]
 
 [[device]]
 name    = "mpip"
@@ -26,6 +28,7 @@ model   = "pfet_g5v0d10v5"
 w_um    = 0
 l_um    = 2
 fingers = 24
+nets    = ["fn2", "INP", "ptail", "VDD"]
 
 [[device]]
 name    = "mpin"
@@ -34,22 +37,25 @@ model   = "pfet_g5v0d10v5"
 w_um    = 144
 l_um    = 2
 fingers = 24
+nets    = ["fn1", "INN", "ptail", "VDD"]
 
 [[device]]
 name    = "mp1"
 role    = "source_top"
 model   = "pfet_g5v0d10v5"
-w_um    = 24
-l_um    = 4
-fingers = 4
+w_um    = 48
+l_um    = 2
+fingers = 8
+nets    = ["fp1", "nbp", "VDD", "VDD"]
 
 [[device]]
 name    = "mp2"
 role    = "source_top"
 model   = "pfet_g5v0d10v5"
-w_um    = 24
-l_um    = 4
-fingers = 4
+w_um    = 48
+l_um    = 2
+fingers = 8
+nets    = ["fp2", "nbp", "VDD", "VDD"]
 
 [[tile]]
 name    = "nmos_pair"
@@ -62,6 +68,6 @@ kind    = "pair"
 devices = ["mpip", "mpin"]
 
 [[tile]]
-name    = "pmos_mirror"
-kind    = "mirror"
+name    = "pmos_sources"
+kind    = "ratio"
 devices = ["mp1", "mp2"]

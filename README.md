@@ -110,21 +110,61 @@ length in the prediction.
 
 ## 4 Tiles
 
-Each matched group is a tile of two active rows with a dummy row above and below, a
-tap ring and a tap strip between the active rows, so every diffusion lies within
-15 um of a tap. Pairs are placed ABBA over BAAB. A 1:k mirror's second row is its
-first turned by 180 deg. A row-end dummy has its gate and both diffusions on the net
-it shares with the last active finger, so it stays off and LVS drops it. Every port is
-a met2 pin on the left edge, labelled in the top cell.
+Every MOS tile of the buffer is one flat cell holding a common-centroid array of unit
+fingers, all of one polarity, one finger width and one L. The array has a dummy row
+above and below, its own tap ring (p-tap for NMOS, n-tap in n-well for PMOS) and tap
+strips between its rows, so every diffusion lies within 15 um of a tap. The devices
+keep the buffer's own names and nets, so each tile's netlist repeats the lines of
+`dac_buffer.spice` for its devices (for example `Xmp1 fp1 nbp VDD VDD
+sky130_fd_pr__pfet_g5v0d10v5 W=6 L=2 m=8`). The ports are the nets the devices use,
+each a met2 pin on the left edge labelled with the net name.
 
-The tiles take their sizes from `sizes.toml`. The sizer's run of
-`doc/reports/buffer_sizing.md` gave the sizes below.
+### 4.1 Placement
 
-| Tile | Devices | W each | L | Fingers |
-| --- | --- | --- | --- | --- |
-| `nmos_pair` | input pair, 2 x nfet_g5v0d10v5 | 72 um | 2 um | 12 + 12 |
-| `pmos_pair` | input pair, 2 x pfet_g5v0d10v5 | 144 um | 2 um | 24 + 24 |
-| `pmos_mirror` | summing-stage sources, 1:1 pfet_g5v0d10v5 | 48 um | 2 um | 8 + 8 |
+A pair is placed ABBA over BAAB in blocks of two rows. A ratio group takes any number
+of devices. Its active rows come in two halves, the second being the first turned by
+180 deg, so every device with an even count has its centroid exactly on the array
+centre. One device with an odd count is allowed, and its extra finger takes the middle
+slot of an odd middle row that is its own turn. A ratio group with two or more odd
+counts is refused with the names of those devices (design review DR-8). A loose group
+accepts any counts and centres what it can, for the bias tile's single-finger
+mirrors, and its placement report gives each device's centroid offset.
+
+Within a row each device is spread evenly, in pairs of fingers that share a
+diffusion. Neighbouring fingers share a diffusion where their nets agree, with source
+and drain swapped where that helps. Where no net agrees the row gets a diffusion
+break, a slot with no gate across which the diffusion is cut. Every active row ends in
+a dummy finger that shares the end diffusion, with its gate and both diffusions on
+that net, so it stays off and LVS drops it as shorted.
+
+### 4.2 Rows and stacking
+
+The compiler draws a tile at every row count its group can take and keeps the least
+area among those within 2:1, or the squarest when none is. The active rows stand in
+twos with their gate heads toward a tap strip between them. An odd middle row stands
+alone between two strips with its diffusion on the array centre, and the rows above
+it mirror those below, so the drawn centroids equal the placement's. The placement
+report `build/dac_buffer/TILE.placement.txt` gives the rows, the diffusion breaks,
+each centroid in slots and rows, and each drawn offset in um.
+
+### 4.3 Tile list
+
+The tiles take their sizes from `sizes.toml`. The sizing run in section 1 of the
+report "Class-AB buffer: sizing, model and predictions" gave the devices and finger
+counts below.
+
+| Tile | Kind | Devices and fingers | L |
+| --- | --- | --- | --- |
+| `nmos_pair` | pair | mnip 12, mnin 12 | 2 um |
+| `pmos_pair` | pair | mpip 24, mpin 24 | 2 um |
+| `pmos_sources` | ratio | mp1 8, mp2 8, mpi1 4, mpi2 4, mpd 2 | 2 um |
+| `nmos_sources` | ratio | mn1 6, mn2 6 | 2 um |
+| `pmos_cascodes` | ratio | mpc1 4, mpc2 4 | 0.8 um |
+| `nmos_cascodes` | ratio | mnc1 2, mnc2 2 | 0.8 um |
+| `output_pmos` | ratio | mop 66, msp1 28, msp2 28, mab1 28, mfp 7 | 1 um |
+| `output_nmos` | ratio | mon 18, msn1 16, msn2 16, mab2 16, mfn 4 | 1 um |
+
+`kudzu-sizer tiles` prints each tile's area as it writes the views.
 
 ## 5 gm/ID tables
 
