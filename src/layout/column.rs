@@ -333,27 +333,29 @@ mod tests {
     use crate::layout::array;
     use crate::layout::own_rules;
     use crate::layout::placement::GroupKind;
-    use crate::sizing::design::ArrayTile;
+    use crate::sizing::design::{ArrayTile, TileDevice};
 
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
 
     fn tile(name: &str, polarity: Polarity, nets: &[(&str, &str)]) -> Cell {
+        let net = |old: &str| nets.iter().find(|(o, _)| *o == old).unwrap().1.to_string();
+        let rail = polarity.rail();
+        let device = |side: &str| TileDevice {
+            name: format!("m{side}"),
+            nets: [net(&format!("D{side}")), net(&format!("G{side}")), net("S"), net(rail)],
+            fingers: 2,
+        };
         let tile = ArrayTile {
             name: name.into(),
             kind: GroupKind::Pair,
             polarity,
             length_nm: 500,
             finger_width_nm: 420,
-            fingers: vec![2, 2],
+            devices: vec![device("1"), device("2")],
         };
-        let mut cell = array::draw(&tile).unwrap().cell;
-        for pin in &mut cell.pins {
-            let (_, net) = nets.iter().find(|(old, _)| *old == pin.net).unwrap();
-            pin.net = net.to_string();
-        }
-        cell
+        array::draw(&tile).unwrap().cell
     }
 
     // one shared net (BIAS), every other net apart
