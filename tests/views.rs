@@ -28,9 +28,9 @@ fn array_tiles() -> Vec<ArrayTile> {
     design::load_tiles(Path::new(SIZES))
         .unwrap()
         .into_iter()
-        .map(|tile| match tile {
-            Tile::Array(tile) => tile,
-            other => panic!("{} is no MOS array", other.name()),
+        .filter_map(|tile| match tile {
+            Tile::Array(tile) => Some(tile),
+            _ => None,
         })
         .collect()
 }
@@ -82,13 +82,13 @@ fn gds_holds_cells_layers_and_port_labels() {
         ("pmos_pair", vec!["INN", "INP", "VDD", "fn1", "fn2", "ptail"]),
         ("pmos_sources", vec!["VDD", "fp1", "fp2", "nbp", "ninj"]),
         ("nmos_sources", vec!["VSS", "fn1", "fn2", "lb"]),
-        ("pmos_cascodes", vec!["VDD", "fp1", "fp2", "la", "na", "vcp"]),
-        ("nmos_cascodes", vec!["VSS", "fn1", "fn2", "lb", "nb", "vcn"]),
+        ("pmos_cascodes", vec!["VDD", "fp1", "fp2", "la", "na", "pcr", "vcp"]),
+        ("nmos_cascodes", vec!["VSS", "fn1", "fn2", "lb", "nb", "ncr", "vcn"]),
         ("output_pmos", vec!["OUT", "VDD", "la", "lb", "na", "nb", "sp1", "vabp"]),
         ("output_nmos", vec!["OUT", "VSS", "la", "lb", "na", "nb", "sn1", "vabn"]),
     ];
     let views = buffer_views();
-    assert_eq!(views.len(), expected_ports.len());
+    assert_eq!(views.len(), expected_ports.len() + 2, "the MOS tiles, bias and miller");
 
     for (name, ports) in expected_ports {
         let view = views.iter().find(|v| v.name == name).unwrap();
@@ -165,7 +165,12 @@ fn lef_reads_back() {
             assert_eq!(layers, vec!["met2"], "pin {}", pin.name);
         }
         let obs: BTreeSet<&str> = m.obs.iter().map(|o| o.layer_name.as_str()).collect();
-        assert_eq!(obs, BTreeSet::from(["li1", "met1", "met2"]));
+        let want = match view.name.as_str() {
+            "miller" => BTreeSet::from(["met2", "met3", "met4"]),
+            "bias" => BTreeSet::from(["li1", "met1", "met2", "met3"]),
+            _ => BTreeSet::from(["li1", "met1", "met2"]),
+        };
+        assert_eq!(obs, want, "{}", view.name);
         let (w, h) = m.size.unwrap();
         let area: f64 = (w * h).to_string().parse().unwrap();
         assert!((area - view.area_um2).abs() < 0.01, "{} {area} {}", view.name, view.area_um2);
@@ -206,7 +211,7 @@ fn netlist_comes_from_the_device_list() {
 fn tile_devices_are_the_buffers_own() {
     let buffer = std::fs::read_to_string("tests/cases/sizes_tiles.toml").unwrap();
     let mut seen = BTreeSet::new();
-    for view in buffer_views() {
+    for view in buffer_views().iter().filter(|v| v.name != "miller") {
         for line in view.spice.lines().filter(|l| l.starts_with('X')) {
             let name = &line[1..line.find(' ').unwrap()];
             assert!(seen.insert(name.to_string()), "{name} in two tiles");
@@ -217,7 +222,7 @@ fn tile_devices_are_the_buffers_own() {
             assert_eq!(written, nets, "{line}");
         }
     }
-    assert_eq!(seen.len(), 25);
+    assert_eq!(seen.len(), 44);
 }
 
 #[test]
@@ -458,4 +463,38 @@ fn wrong_miller_inputs_fail() {
     assert!(model.contains("capacitor 'ccn', key 'model'") && model.contains("cap_nokit"), "{model}");
     let absent = tiles_error("sizes_miller_no_capacitor");
     assert!(absent.contains("no capacitor 'ccx'"), "{absent}");
+}
+
+// ----------------------------------------------------------------------------
+// Bias tile
+// ----------------------------------------------------------------------------
+
+// The bias arrays mirror single fingers, which no placement can centre
+// together (pending row miss:dac_buffer:bias_centroids). The reference
+// diodes and every even count are held to the centre.
+#[test]
+fn bias_references_and_even_counts_are_centred() {
+    let tiles = design::load_tiles(Path::new(SIZES)).unwrap();
+    let bias = tiles
+        .iter()
+        .find_map(|t| match t {
+            Tile::Bias(bias) => Some(bias),
+            _ => None,
+        })
+        .expect("no bias tile");
+    let mut references = 0;
+    for part in &bias.arrays {
+        let drawn = array::draw(part).unwrap();
+        for (index, device) in part.devices.iter().enumerate() {
+            let reference = ["mpb2", "mnr"].contains(&device.name.as_str());
+            if device.fingers % 2 == 0 || reference {
+                assert!(drawn.placement.is_centred(index), "{} {}\n{}", part.name, device.name, drawn.placement.report(&part.name));
+            }
+            references += reference as usize;
+        }
+    }
+    assert_eq!(references, 2);
+    let names: Vec<&str> = bias.arrays.iter().map(|a| a.name.as_str()).collect();
+    assert_eq!(names, vec!["bias_n2", "bias_p2"]);
+    assert!(bias.ports.iter().take(2).eq(["VDD", "VSS"].iter()));
 }

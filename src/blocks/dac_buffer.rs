@@ -933,17 +933,26 @@ pub fn netlist(s: &Sizing) -> String {
 }
 
 // Tiles the compiler draws, by kind: a pair is ABBA over BAAB, a ratio group
-// one common-centroid array of one polarity and length, miller the two plates.
+// one common-centroid array of one polarity and length, miller the two
+// plates, and bias one loose array for each model and length. The cascode
+// bias diodes sit with the cascodes they bias. In a loose array the first
+// single finger takes the centre, so the bias list starts with the two
+// reference diodes.
 pub const TILES: &[(&str, &str, &[&str])] = &[
     ("nmos_pair", "pair", &["mnip", "mnin"]),
     ("pmos_pair", "pair", &["mpip", "mpin"]),
     ("pmos_sources", "ratio", &["mp1", "mp2", "mpi1", "mpi2", "mpd"]),
     ("nmos_sources", "ratio", &["mn1", "mn2"]),
-    ("pmos_cascodes", "ratio", &["mpc1", "mpc2"]),
-    ("nmos_cascodes", "ratio", &["mnc1", "mnc2"]),
+    ("pmos_cascodes", "ratio", &["mpc1", "mpc2", "mpcb"]),
+    ("nmos_cascodes", "ratio", &["mnc1", "mnc2", "mncb"]),
     ("output_pmos", "ratio", &["mop", "msp1", "msp2", "mab1", "mfp"]),
     ("output_nmos", "ratio", &["mon", "msn1", "msn2", "mab2", "mfn"]),
     ("miller", "miller", &["ccp", "ccn"]),
+    (
+        "bias",
+        "bias",
+        &["mpb2", "mnr", "mpb1", "mpn", "mpcn", "mpsn", "mpt", "msw", "mncp", "mnsp", "mn6", "mn7", "mn8", "mb1", "mb2", "ms3", "ms1"],
+    ),
 ];
 
 fn quoted(items: &[&str]) -> String {
@@ -1044,7 +1053,7 @@ mod tests {
     fn tiles_hold_devices_that_can_share_an_array() {
         let s = sample();
         let mut seen = Vec::new();
-        for (name, kind, devices) in TILES.iter().filter(|(_, kind, _)| *kind != "miller") {
+        for (name, kind, devices) in TILES.iter().filter(|(_, kind, _)| !["miller", "bias"].contains(kind)) {
             let first = s.part(devices[0]);
             for device in devices.iter() {
                 let p = s.part(device);

@@ -6,7 +6,7 @@ use std::fmt::Write;
 use std::fs;
 use std::path::Path;
 
-use crate::layout::{array, miller, views};
+use crate::layout::{array, column, miller, views};
 use crate::sizing::design::{self, Tile};
 
 pub struct TileViews {
@@ -43,6 +43,27 @@ pub fn build(tiles: &[Tile]) -> Result<Vec<TileViews>, String> {
                     spice: views::spice_plates(&tile.name, &drawn.ports, &tile.plates),
                     placement: miller::report(tile, &drawn),
                     area_um2: drawn.cell.area_um2(),
+                }
+            }
+            Tile::Bias(tile) => {
+                let mut cells = Vec::new();
+                let mut devices = Vec::new();
+                let mut placement = String::new();
+                for part in &tile.arrays {
+                    let drawn = array::draw(part)?;
+                    placement.push_str(&report(&drawn));
+                    placement.push('\n');
+                    devices.extend(array::devices(part));
+                    cells.push(drawn.cell);
+                }
+                let cell = column::column(&tile.name, &cells, &tile.ports)?;
+                TileViews {
+                    name: tile.name.clone(),
+                    gds: views::gds_bytes(&cell)?,
+                    lef: views::lef_text(&cell, &["VDD", "VSS"])?,
+                    spice: views::spice_subckt(&tile.name, &tile.ports, &devices),
+                    placement,
+                    area_um2: cell.area_um2(),
                 }
             }
         });

@@ -233,10 +233,21 @@ pub struct PlateTile {
     pub plates: Vec<Plate>,
 }
 
+// Bias devices of several lengths and both polarities: one loose array for
+// each model and length, stacked beside a routing channel
+#[derive(Clone, Debug)]
+pub struct BiasTile {
+    pub name: String,
+    pub arrays: Vec<ArrayTile>,
+    // nets that leave the tile, supplies first
+    pub ports: Vec<String>,
+}
+
 #[derive(Clone, Debug)]
 pub enum Tile {
     Array(ArrayTile),
     Miller(PlateTile),
+    Bias(BiasTile),
 }
 
 impl Tile {
@@ -244,6 +255,7 @@ impl Tile {
         match self {
             Tile::Array(tile) => &tile.name,
             Tile::Miller(tile) => &tile.name,
+            Tile::Bias(tile) => &tile.name,
         }
     }
 }
@@ -293,6 +305,10 @@ pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
             }
             owner.push((name, &tile.name));
             members.push((d, device));
+        }
+        if tile.kind == "bias" {
+            tiles.push(Tile::Bias(bias_tile(&source, &sizes, index, &members, finger_width_nm)?));
+            continue;
         }
         let kind = match tile.kind.as_str() {
             "pair" => GroupKind::Pair,
@@ -363,6 +379,49 @@ fn mos_tile(source: &Source, sizes: &Sizes, index: usize, kind: GroupKind, membe
         GroupKind::Loose => {}
     }
     Ok(ArrayTile { name: tile.name.clone(), kind, polarity, length_nm, finger_width_nm, devices })
+}
+
+// NMOS arrays go below PMOS arrays so the n-wells meet, each polarity from
+// the longest gate down. A net leaves the tile when anything outside it,
+// device or passive, uses it too.
+fn bias_tile(source: &Source, sizes: &Sizes, index: usize, members: &[(usize, &SizedDevice)], finger_width_nm: i64) -> Result<BiasTile, DesignError> {
+    let tile = &sizes.tile[index];
+    let mut groups: Vec<(Polarity, i64, Vec<(usize, &SizedDevice)>)> = Vec::new();
+    for (d, device) in members {
+        let polarity = Polarity::from_short_name(&device.model)
+            .ok_or_else(|| source.entry_error("device", *d, &device.name, "model", format!("unknown device '{}'", device.model)))?;
+        let length = to_grid(device.l_um).unwrap_or(0);
+        match groups.iter_mut().find(|(p, l, _)| *p == polarity && *l == length) {
+            Some((_, _, list)) => list.push((*d, *device)),
+            None => groups.push((polarity, length, vec![(*d, *device)])),
+        }
+    }
+    groups.sort_by_key(|(polarity, length, _)| (*polarity == Polarity::P, -length));
+
+    let mut arrays = Vec::new();
+    for (polarity, length, list) in &groups {
+        let letter = if *polarity == Polarity::N { "n" } else { "p" };
+        let mut part = mos_tile(source, sizes, index, GroupKind::Loose, list, finger_width_nm)?;
+        let microns = format!("{}", *length as f64 / 1000.0).replace('.', "p");
+        part.name = format!("{}_{letter}{microns}", tile.name);
+        arrays.push(part);
+    }
+
+    let inside: Vec<&str> = tile.devices.iter().map(|n| n.as_str()).collect();
+    let mut outside: Vec<&str> = Vec::new();
+    for device in sizes.device.iter().filter(|d| !inside.contains(&d.name.as_str())) {
+        outside.extend(device.nets.iter().map(|n| n.as_str()));
+    }
+    for passive in sizes.resistor.iter().chain(&sizes.capacitor) {
+        outside.extend(passive.nets.iter().map(|n| n.as_str()));
+    }
+    let mut ports: Vec<String> = Vec::new();
+    for net in ["VDD", "VSS"].into_iter().chain(members.iter().flat_map(|(_, d)| d.nets.iter().map(|n| n.as_str()))) {
+        if outside.contains(&net) && !ports.iter().any(|p| p == net) {
+            ports.push(net.to_string());
+        }
+    }
+    Ok(BiasTile { name: tile.name.clone(), arrays, ports })
 }
 
 // The two Miller plates share their bottom net (the output) and each has its

@@ -494,12 +494,12 @@ devices = ["mn1", "mn2"]
 [[tile]]
 name    = "pmos_cascodes"
 kind    = "ratio"
-devices = ["mpc1", "mpc2"]
+devices = ["mpc1", "mpc2", "mpcb"]
 
 [[tile]]
 name    = "nmos_cascodes"
 kind    = "ratio"
-devices = ["mnc1", "mnc2"]
+devices = ["mnc1", "mnc2", "mncb"]
 
 [[tile]]
 name    = "output_pmos"
@@ -515,4 +515,9 @@ devices = ["mon", "msn1", "msn2", "mab2", "mfn"]
 name    = "miller"
 kind    = "miller"
 devices = ["ccp", "ccn"]
+
+[[tile]]
+name    = "bias"
+kind    = "bias"
+devices = ["mpb2", "mnr", "mpb1", "mpn", "mpcn", "mpsn", "mpt", "msw", "mncp", "mnsp", "mn6", "mn7", "mn8", "mb1", "mb2", "ms3", "ms1"]
 
