@@ -344,3 +344,58 @@ Table 5. Each was seen in an ngspice run.
      - open: a larger reference and bias diode, and a model of that mismatch in the
        sizer's margin, are not built
 
+
+6 Findings of the tile layout
+=============================
+
+Drawing every device of the buffer in a tile found the cases in Table 6. Each was
+seen in a sign-off run, an extraction or the compiler's own tests.
+
+.. list-table:: Table 6. Findings of the tile layout
+   :header-rows: 1
+   :widths: 6 34 34 14
+
+   * - ID
+     - Failing case
+     - Fix
+     - Status
+   * - N-10
+     - An NMOS tile butted against a PMOS tile leaves 0.40 um from the P+ tap ring
+       to the HV n-well, where hvdifftap.20 asks 0.43 um. Neither DRC deck of
+       sign-off checks that rule: Magic uses the thin-oxide 0.13 um and the KLayout
+       deck has no such rule, so a butted column passed sign-off DRC.
+     - The column keeps the rule between stacked tiles, and the project's own rule
+       check (``own_rules``) holds the HV n-well 0.43 um off P+ taps and N+
+       diffusion, with cases at the limit and 5 nm past it.
+     - covered
+   * - N-11
+     - The two cascode bias diodes (mpcb, mncb, L = 0.8 um) as arrays of their own
+       in the bias tile left most of its 15,044 um2 empty, because the column is as
+       wide as its widest array.
+     - Each diode sits in the cascode tile it biases, one odd count in a ratio
+       group, so it also matches the cascodes' VGS. The bias tile is 10,379 um2.
+     - covered
+   * - N-12
+     - The bias mirrors feed single fingers (mpb1, mpn, mpcn, mncp, mn8, ms1 and
+       the nine-finger mpsn and mnsp), and no placement can centre several odd
+       counts. In the loose arrays they sit up to four slots off centre.
+     - The reference diodes (mpb2, mnr) take the centres and every even count is
+       centred exactly. A bias with two fingers for every unit, which would centre
+       all, was not built, because the unit's doubled gate and drain area lands on
+       the summing-stage nodes (DR-14).
+     - open: ``miss:dac_buffer:bias_centroids``; the supply-current mismatch row
+       (N-9) holds the effect
+   * - N-13
+     - In output_pmos the output gate net na runs beside OUT for the length of the
+       array: about 200 fF of wiring on na, 54.5 fF of it to OUT, across the output
+       device from gate to drain. The sizer's model has no such term.
+     - Not fixed in the tile. The rows after extraction judge it.
+     - open until the rows after extraction
+   * - N-14
+     - Magic's extraction of a MIM puts the met4-to-met3 overlap under each top
+       plate in parallel with the device (17.9 fF on ccp, 106.7 fF on ccn), and
+       the sizer's plate leaves out the model's perimeter term (2.4% on ccp,
+       0.9% on ccn).
+     - Not fixed: the rows after extraction see about 5% more Miller capacitance
+       than the kit's model for the drawn plates.
+     - open until the rows after extraction
