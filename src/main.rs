@@ -51,7 +51,9 @@ previous outputs in OUTDIR as they were.
         help: "usage: kudzu-sizer tiles SIZES.toml OUTDIR
 
 Draws every matched tile of the sizing database and writes its GDS, LEF,
-netlist and placement report to OUTDIR, then prints each tile's area.
+netlist and placement report to OUTDIR, then places and routes the tiles in
+the top cell dac_buffer with its guard ring and writes its GDS, LEF and
+floorplan report (dac_buffer.placement.txt). Prints each cell's area.
 
   SIZES.toml    sizing database written by `kudzu-sizer size`
   OUTDIR        output folder, made when missing",
@@ -119,8 +121,13 @@ fn positional<'a>(command: &str, args: &'a [String], count: usize) -> Result<&'a
 // ----------------------------------------------------------------------------
 
 fn tiles_command(sizes: &str, out: &str) -> Result<(), String> {
-    for v in tiles::write(Path::new(sizes), Path::new(out))? {
+    let (views, whole) = tiles::write(Path::new(sizes), Path::new(out))?;
+    for v in &views {
         println!("{:<14} {:>10.1} um2", v.name, v.area_um2);
+    }
+    println!("{:<14} {:>10.1} um2", whole.top.cell.name, whole.top.cell.area_um2());
+    for name in &whole.top.missing {
+        println!("note: tile {name} is not in the sizing database and is left out of {}", whole.top.cell.name);
     }
     Ok(())
 }

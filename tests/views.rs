@@ -177,6 +177,42 @@ fn lef_reads_back() {
     }
 }
 
+// the top cell: labels on the pins' own metal, supplies on met3
+#[test]
+fn top_views_read_back() {
+    let views = buffer_views();
+    let first = tiles::build_top(&views).unwrap();
+    let second = tiles::build_top(&views).unwrap();
+    assert!(first.gds == second.gds, "the top's GDS differs between runs");
+
+    let library = GdsLibrary::from_bytes(first.gds.clone()).unwrap();
+    let cells: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+    assert_eq!(cells, vec!["dac_buffer"]);
+    let mut labels = BTreeSet::new();
+    for element in &library.structs[0].elems {
+        if let GdsElement::GdsTextElem(t) = element {
+            labels.insert((t.string.clone(), t.layer, t.texttype));
+        }
+    }
+    let want: BTreeSet<(String, i16, i16)> = [("INP", 69), ("INN", 69), ("OUT", 69), ("VDD", 70), ("VSS", 70)].iter().map(|(n, l)| (n.to_string(), *l, 5)).collect();
+    assert_eq!(labels, want);
+
+    let library = parse_lef("dac_buffer", &first.lef).unwrap();
+    let m = &library.macros[0];
+    assert_eq!(m.name, "dac_buffer");
+    assert!(matches!(m.class, Some(lef21::LefMacroClass::Block { .. })));
+    for pin in &m.pins {
+        let layers: Vec<&str> = pin.ports.iter().flat_map(|p| p.layers.iter().map(|l| l.layer_name.as_str())).collect();
+        let want = if pin.name.starts_with('V') { "met3" } else { "met2" };
+        assert_eq!(layers, vec![want], "pin {}", pin.name);
+    }
+    let obs: BTreeSet<&str> = m.obs.iter().map(|o| o.layer_name.as_str()).collect();
+    assert_eq!(obs, BTreeSet::from(["li1", "met1", "met2", "met3", "met4"]));
+    let (w, h) = m.size.unwrap();
+    let area: f64 = (w * h).to_string().parse().unwrap();
+    assert!((area - first.top.cell.area_um2()).abs() < 0.01);
+}
+
 #[test]
 fn garbled_lef_is_refused() {
     assert!(parse_lef("garbled", "MACRO nmos_pair ;\n  SIZE 1.0 BY ;\nEND").is_err());

@@ -164,6 +164,17 @@ pub mod recipe {
     // met2 ports and the tile's clear border
     pub const PIN_LENGTH: i64 = 1000;
     pub const PLATE_EDGE: i64 = 1000;
+
+    // supply tracks of the top channel
+    pub const SUPPLY_TRACK: i64 = 2000;
+
+    // local met3 track over the tiles' left margin, clear of the channel
+    pub const LOCAL_TRACK: i64 = 400;
+    pub const LOCAL_TRACK_INSET: i64 = 200;
+
+    // outer guard ring, from the block's shapes to the ring's inner edge
+    pub const GUARD_GAP: i64 = 2000;
+    pub const GUARD_TIE: i64 = 400;
 }
 
 #[cfg(test)]
@@ -228,6 +239,35 @@ mod tests {
 
         // every value and every half used for centring on the grid
         for value in [CHANNEL_TRACK, CHANNEL_PITCH, CHANNEL_EDGE, CHANNEL_TRACK_LENGTH, LANDING, VIA2] {
+            assert_eq!(value % GRID, 0);
+            assert_eq!((value / 2) % GRID, 0);
+        }
+    }
+
+    #[test]
+    fn top_recipe_meets_the_rules() {
+        // wide supply track: its via2 row and its spacing to the next track
+        assert!(SUPPLY_TRACK >= CHANNEL_TRACK && SUPPLY_TRACK >= VIA2 + 2 * MET3_AROUND_VIA2);
+        assert!(CHANNEL_PITCH - CHANNEL_TRACK >= MET3_WIDE_SPACE);
+
+        // local track on the pins' met2, clear of the channel and the plates' islands
+        assert!(LOCAL_TRACK >= MET3_WIDTH && LOCAL_TRACK >= VIA2 + 2 * MET3_AROUND_VIA2);
+        assert!(LOCAL_TRACK_INSET + (LOCAL_TRACK - VIA2) / 2 >= MET2_AROUND_VIA2_ADJACENT);
+        assert!(LOCAL_TRACK_INSET + LOCAL_TRACK + MET2_AROUND_VIA2_ADJACENT <= PIN_LENGTH);
+        assert!(CHANNEL_PITCH - CHANNEL_TRACK + LOCAL_TRACK_INSET >= MET3_WIDE_SPACE);
+        assert!(PLATE_EDGE - LOCAL_TRACK_INSET - LOCAL_TRACK >= MET3_WIDE_SPACE);
+
+        // guard ring: contacts, and the P+ tap clear of every tile's well and N+ tap
+        assert!(RING >= CONTACT + 2 * TAP_AROUND_LICON);
+        assert!(GUARD_GAP >= NWELL_TO_MV_PTAP && GUARD_GAP + EDGE >= WELL_DIFF_TO_PTAP);
+        assert!(GUARD_GAP - IMPLANT_AROUND_DIFF >= IMPLANT_TO_OTHER_DIFF + EDGE);
+        assert!(EDGE >= HVI_AROUND_DIFF && EDGE >= IMPLANT_AROUND_DIFF);
+
+        // tie from the ring to the VSS run: a met1 spur and one via
+        assert!(GUARD_TIE >= VIA + 2 * MET_AROUND_VIA);
+        assert!(GUARD_GAP >= 2 * GUARD_TIE + MET2_SPACE);
+
+        for value in [SUPPLY_TRACK, LOCAL_TRACK, LOCAL_TRACK_INSET, GUARD_GAP, GUARD_TIE] {
             assert_eq!(value % GRID, 0);
             assert_eq!((value / 2) % GRID, 0);
         }

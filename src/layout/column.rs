@@ -4,9 +4,10 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use crate::kit::recipe::{CHANNEL_EDGE, CHANNEL_PITCH, CHANNEL_TRACK, CHANNEL_TRACK_LENGTH, LANDING};
+use crate::kit::recipe::{CHANNEL_EDGE, CHANNEL_PITCH, CHANNEL_TRACK, CHANNEL_TRACK_LENGTH, LANDING, VIA2_PITCH};
 use crate::kit::{rule, Layer};
 use crate::layout::geometry::{Cell, Pin, Rect};
+use crate::layout::miller::cut_array;
 use crate::layout::own_rules::gap;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -26,6 +27,19 @@ pub struct Column {
 
 pub fn channel_width(tracks: usize) -> i64 {
     CHANNEL_EDGE + tracks as i64 * CHANNEL_PITCH
+}
+
+// Left edge of each track and the channel's width, for tracks of the given
+// widths at the channel's spacing
+fn track_edges(widths: &[i64]) -> (Vec<i64>, i64) {
+    let space = CHANNEL_PITCH - CHANNEL_TRACK;
+    let mut edges = Vec::new();
+    let mut x = CHANNEL_EDGE;
+    for width in widths {
+        edges.push(x);
+        x += width + space;
+    }
+    (edges, x)
 }
 
 pub fn column<S: AsRef<str>>(name: &str, cells: &[Cell], ports: &[S]) -> Result<Cell, String> {
@@ -151,12 +165,7 @@ fn snap(value: i64) -> i64 {
 }
 
 fn moved(cell: &Cell, dx: i64, dy: i64) -> Cell {
-    let shift = |r: &Rect| Rect::new(r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy);
-    let mut out = cell.clone();
-    out.shapes.iter_mut().for_each(|s| s.rect = shift(&s.rect));
-    out.pins.iter_mut().for_each(|p| p.rect = shift(&p.rect));
-    out.boundary = shift(&cell.boundary);
-    out
+    cell.moved(dx, dy)
 }
 
 // ----------------------------------------------------------------------------
@@ -203,8 +212,19 @@ fn check_inputs(name: &str, cells: &[Cell], ports: &[String]) -> Result<(), Stri
 // the channel. Every net on two or more pins, and every port, gets one met3
 // track, and each of its pins runs left on met2 to a via2 on that track.
 pub fn stack<S: AsRef<str>>(name: &str, cells: &[Cell], ports: &[S]) -> Result<Column, String> {
+    stack_with(name, cells, ports, &[])
+}
+
+// As stack, with the tracks of the nets in wide drawn at the width given
+// there, each landing taking a row of via2 across the track
+pub fn stack_with<S: AsRef<str>>(name: &str, cells: &[Cell], ports: &[S], wide: &[(&str, i64)]) -> Result<Column, String> {
     let ports: Vec<String> = ports.iter().map(|p| p.as_ref().to_string()).collect();
     check_inputs(name, cells, &ports)?;
+    for (net, width) in wide {
+        if *width < CHANNEL_TRACK || width % (2 * rule::GRID) != 0 {
+            return Err(format!("{name}: track of {net} {width} nm wide is under {CHANNEL_TRACK} nm or off the grid"));
+        }
+    }
 
     // tracks for the ports, then for shared nets by name
     let mut pins_of: BTreeMap<&str, usize> = BTreeMap::new();
@@ -216,8 +236,13 @@ pub fn stack<S: AsRef<str>>(name: &str, cells: &[Cell], ports: &[S]) -> Result<C
     }
     let mut nets = ports.clone();
     nets.extend(pins_of.iter().filter(|(net, count)| **count > 1 && !ports.iter().any(|p| p == *net)).map(|(net, _)| net.to_string()));
-    let width = channel_width(nets.len());
-    let track_x = |net: &str| nets.iter().position(|n| n == net).map(|k| CHANNEL_EDGE + k as i64 * CHANNEL_PITCH);
+    if let Some((net, _)) = wide.iter().find(|(net, _)| !nets.iter().any(|n| n == net)) {
+        return Err(format!("{name}: wide track asked for {net}, which has no track"));
+    }
+    let widths: Vec<i64> = nets.iter().map(|n| wide.iter().find(|(w, _)| w == n).map_or(CHANNEL_TRACK, |(_, w)| *w)).collect();
+    let (edges, width) = track_edges(&widths);
+    let track_x = |net: &str| nets.iter().position(|n| n == net).map(|k| edges[k]);
+    let track_width = |net: &str| nets.iter().position(|n| n == net).map_or(CHANNEL_TRACK, |k| widths[k]);
 
     // stack
     let mut placed: Vec<Cell> = Vec::new();
@@ -259,17 +284,18 @@ pub fn stack<S: AsRef<str>>(name: &str, cells: &[Cell], ports: &[S]) -> Result<C
     let mut landings: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
     for (index, pin) in routed.iter().enumerate() {
         let x = track_x(&pin.net).unwrap();
+        let across = track_width(&pin.net);
         let cy = snap(pin.rect.centre().1);
         let exit = exits.get(pin.net.as_str()) == Some(&index);
         let start = if exit { 0 } else { x };
         metal.push((&pin.net, Rect::new(start, pin.rect.y0, pin.rect.x1, pin.rect.y1)));
         let mut reach = pin.rect;
         if pin.rect.height() < LANDING {
-            let pad = Rect::centred(x + CHANNEL_TRACK / 2, cy, CHANNEL_TRACK, LANDING);
+            let pad = Rect::new(x, cy - LANDING / 2, x + across, cy + LANDING / 2);
             metal.push((&pin.net, pad));
             reach = pad;
         }
-        landings.entry(&pin.net).or_default().push(Rect::new(x, reach.y0, x + CHANNEL_TRACK, reach.y1));
+        landings.entry(&pin.net).or_default().push(Rect::new(x, reach.y0, x + across, reach.y1));
         if exit {
             out.pin(&pin.net, Layer::Met2, Rect::new(0, pin.rect.y0, CHANNEL_EDGE, pin.rect.y1));
         }
@@ -286,28 +312,32 @@ pub fn stack<S: AsRef<str>>(name: &str, cells: &[Cell], ports: &[S]) -> Result<C
         out.add(Layer::Met2, *rect);
     }
 
-    // tracks, one via2 per landing unless landings overlap
+    // tracks, one row of via2 per landing unless landings overlap
     let mut tracks = Vec::new();
     for net in &nets {
         let mut spots = landings.remove(net.as_str()).unwrap();
         spots.sort_by_key(|r| (r.y0, r.y1));
         let (low, high) = (spots.iter().map(|r| r.y0).min().unwrap(), spots.iter().map(|r| r.y1).max().unwrap());
         let x = track_x(net).unwrap();
-        let mut rect = Rect::new(x, low, x + CHANNEL_TRACK, high);
+        let across = track_width(net);
+        let mut rect = Rect::new(x, low, x + across, high);
         if rect.height() < CHANNEL_TRACK_LENGTH {
             let (_, cy) = rect.centre();
             let cy = snap(cy);
-            rect = Rect::new(x, cy - CHANNEL_TRACK_LENGTH / 2, x + CHANNEL_TRACK, cy + CHANNEL_TRACK_LENGTH / 2);
+            rect = Rect::new(x, cy - CHANNEL_TRACK_LENGTH / 2, x + across, cy + CHANNEL_TRACK_LENGTH / 2);
         }
-        let mut last: Option<Rect> = None;
+        let inset = (CHANNEL_TRACK - rule::VIA2) / 2;
+        let mut placed: Vec<Rect> = Vec::new();
         for spot in &spots {
-            let (cx, cy) = spot.centre();
-            let via = Rect::centred(cx, snap(cy), rule::VIA2, rule::VIA2);
-            if last.is_some_and(|v| gap(&v, &via) < rule::VIA2_SPACE as f64) {
-                continue;
+            let cy = snap(spot.centre().1);
+            let row = Rect::new(spot.x0 + inset, cy - rule::VIA2 / 2, spot.x1 - inset, cy + rule::VIA2 / 2);
+            for via in cut_array(&row, rule::VIA2, VIA2_PITCH) {
+                if placed.iter().any(|v| gap(v, &via) < rule::VIA2_SPACE as f64) {
+                    continue;
+                }
+                out.add(Layer::Via2, via);
+                placed.push(via);
             }
-            out.add(Layer::Via2, via);
-            last = Some(via);
         }
         out.add(Layer::Met3, rect);
         tracks.push(Track { net: net.clone(), rect });
@@ -568,6 +598,48 @@ mod tests {
         let past = bare("past", &[("A", 1000, 1400), ("B", 1535, 1935)]);
         let refused = stack("case", &[past], &["A", "B"]).unwrap_err();
         assert!(refused.contains("0.135 um apart"), "{refused}");
+    }
+
+    #[test]
+    fn wide_tracks_widen_the_channel_and_take_a_row_of_vias() {
+        let cells = [nmos(), pmos()];
+        let built = stack_with("case", &cells, &PORTS, &[("VDD", 2000), ("VSS", 1200)]).unwrap();
+        let width = |net: &str| built.tracks.iter().find(|t| t.net == net).unwrap().rect.width();
+        assert_eq!((width("VSS"), width("VDD"), width("DN"), width("BIAS")), (1200, 2000, CHANNEL_TRACK, CHANNEL_TRACK));
+        assert_eq!(built.channel_width, CHANNEL_EDGE + 5 * CHANNEL_PITCH + 800 + 1600);
+
+        // tracks keep the channel's spacing
+        let mut across: Vec<Rect> = built.tracks.iter().map(|t| t.rect).collect();
+        across.sort_by_key(|r| r.x0);
+        for pair in across.windows(2) {
+            assert_eq!(pair[1].x0 - pair[0].x1, CHANNEL_PITCH - CHANNEL_TRACK);
+        }
+
+        // every via2 inside its track and its run, five across the VDD track
+        let met2 = shapes(&built.cell, Layer::Met2);
+        let vias = shapes(&built.cell, Layer::Via2);
+        for via in &vias {
+            assert!(built.tracks.iter().any(|t| t.rect.grow(-rule::MET3_AROUND_VIA2).contains(via)), "{via:?}");
+            assert!(met2.iter().any(|m| m.grow(-rule::MET2_AROUND_VIA2).contains(via)), "{via:?}");
+        }
+        let vdd = built.tracks.iter().find(|t| t.net == "VDD").unwrap().rect;
+        assert_eq!(vias.iter().filter(|v| vdd.contains(v)).count(), 5);
+        for (i, a) in vias.iter().enumerate() {
+            for b in &vias[i + 1..] {
+                assert!(gap(a, b) >= rule::VIA2_SPACE as f64);
+            }
+        }
+        assert_eq!(own_rules::check(&built.cell), Vec::<String>::new());
+    }
+
+    #[test]
+    fn wide_tracks_at_and_past_their_limits() {
+        let cells = [nmos(), pmos()];
+        assert!(stack_with("case", &cells, &PORTS, &[("VDD", CHANNEL_TRACK)]).is_ok());
+        let narrow = stack_with("case", &cells, &PORTS, &[("VDD", CHANNEL_TRACK - 10)]).unwrap_err();
+        assert!(narrow.contains("under 400 nm"), "{narrow}");
+        assert!(stack_with("case", &cells, &PORTS, &[("VDD", 1005)]).unwrap_err().contains("off the grid"));
+        assert!(stack_with("case", &cells, &PORTS, &[("SN", 1000)]).unwrap_err().contains("SN, which has no track"));
     }
 
     // ------------------------------------------------------------------------

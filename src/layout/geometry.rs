@@ -62,6 +62,15 @@ impl Rect {
     pub fn overlaps(&self, other: &Rect) -> bool {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
+
+    // overlapping or sharing an edge or a corner
+    pub fn touches(&self, other: &Rect) -> bool {
+        self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
+    }
+
+    pub fn moved(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
 }
 
 // parts of r outside cut
@@ -129,7 +138,64 @@ impl Cell {
         });
     }
 
+    pub fn moved(&self, dx: i64, dy: i64) -> Cell {
+        let mut out = self.clone();
+        out.shapes.iter_mut().for_each(|s| s.rect = s.rect.moved(dx, dy));
+        out.pins.iter_mut().for_each(|p| p.rect = p.rect.moved(dx, dy));
+        out.boundary = self.boundary.moved(dx, dy);
+        out
+    }
+
+    // mirrored top to bottom within its own boundary
+    pub fn flipped(&self) -> Cell {
+        let (y0, y1) = (self.boundary.y0, self.boundary.y1);
+        let turn = |r: &Rect| Rect::new(r.x0, y0 + y1 - r.y1, r.x1, y0 + y1 - r.y0);
+        let mut out = self.clone();
+        out.shapes.iter_mut().for_each(|s| s.rect = turn(&s.rect));
+        out.pins.iter_mut().for_each(|p| p.rect = turn(&p.rect));
+        out
+    }
+
     pub fn area_um2(&self) -> f64 {
         self.boundary.width() as f64 * self.boundary.height() as f64 * 1e-6
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case() -> Cell {
+        let mut cell = Cell::new("case");
+        cell.boundary = Rect::new(100, 200, 1100, 3200);
+        cell.add(Layer::Met2, Rect::new(100, 400, 600, 800));
+        cell.pin("A", Layer::Met2, Rect::new(100, 400, 300, 800));
+        cell
+    }
+
+    #[test]
+    fn turning_over_mirrors_within_the_boundary() {
+        let turned = case().flipped();
+        assert_eq!(turned.boundary, case().boundary);
+        assert_eq!(turned.shapes[0].rect, Rect::new(100, 2600, 600, 3000));
+        assert_eq!(turned.pins[0].rect, Rect::new(100, 2600, 300, 3000));
+        assert_eq!(turned.flipped().shapes[0].rect, case().shapes[0].rect);
+    }
+
+    #[test]
+    fn moving_takes_shapes_pins_and_boundary() {
+        let moved = case().moved(-100, 50);
+        assert_eq!(moved.boundary, Rect::new(0, 250, 1000, 3250));
+        assert_eq!(moved.shapes[0].rect, Rect::new(0, 450, 500, 850));
+        assert_eq!(moved.pins[0].rect, Rect::new(0, 450, 200, 850));
+    }
+
+    #[test]
+    fn touching_counts_edges_and_corners() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert!(a.touches(&Rect::new(100, 0, 200, 100)) && !a.overlaps(&Rect::new(100, 0, 200, 100)));
+        assert!(a.touches(&Rect::new(100, 100, 200, 200)));
+        assert!(!a.touches(&Rect::new(105, 0, 200, 100)));
+        assert!(!Rect::new(105, 0, 200, 100).touches(&a));
     }
 }

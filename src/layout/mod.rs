@@ -10,5 +10,6 @@ pub mod miller;
 pub mod own_rules;
 pub mod placement;
 pub mod tiles;
+pub mod top;
 pub mod union;
 pub mod views;

@@ -6,11 +6,13 @@ use std::fmt::Write;
 use std::fs;
 use std::path::Path;
 
-use crate::layout::{array, column, miller, views};
+use crate::layout::geometry::Cell;
+use crate::layout::{array, column, miller, top, views};
 use crate::sizing::design::{self, Tile};
 
 pub struct TileViews {
     pub name: String,
+    pub cell: Cell,
     pub gds: Vec<u8>,
     pub lef: String,
     pub spice: String,
@@ -32,6 +34,7 @@ pub fn build(tiles: &[Tile]) -> Result<Vec<TileViews>, String> {
                     spice: views::spice_subckt(&tile.name, &drawn.nets.ports, &devices),
                     placement: report(&drawn),
                     area_um2: drawn.cell.area_um2(),
+                    cell: drawn.cell,
                 }
             }
             Tile::Miller(tile) => {
@@ -43,6 +46,7 @@ pub fn build(tiles: &[Tile]) -> Result<Vec<TileViews>, String> {
                     spice: views::spice_plates(&tile.name, &drawn.ports, &tile.plates),
                     placement: miller::report(tile, &drawn),
                     area_um2: drawn.cell.area_um2(),
+                    cell: drawn.cell,
                 }
             }
             Tile::Bias(tile) => {
@@ -64,6 +68,7 @@ pub fn build(tiles: &[Tile]) -> Result<Vec<TileViews>, String> {
                     spice: views::spice_subckt(&tile.name, &tile.ports, &devices),
                     placement,
                     area_um2: cell.area_um2(),
+                    cell,
                 }
             }
         });
@@ -83,20 +88,43 @@ fn report(drawn: &array::Array) -> String {
     text
 }
 
+// The top cell's layout and abstract. Its schematic is the sizer's netlist.
+pub struct TopViews {
+    pub top: top::Top,
+    pub gds: Vec<u8>,
+    pub lef: String,
+    pub placement: String,
+}
+
+pub fn build_top(views: &[TileViews]) -> Result<TopViews, String> {
+    let cells: Vec<Cell> = views.iter().map(|v| v.cell.clone()).collect();
+    let built = top::build(&cells)?;
+    Ok(TopViews {
+        gds: views::gds_bytes(&built.cell)?,
+        lef: views::lef_text(&built.cell, &top::SUPPLIES)?,
+        placement: top::report(&built),
+        top: built,
+    })
+}
+
 // Everything is built in memory first, so a failure leaves no partial output.
-pub fn write(sizes_file: &Path, out: &Path) -> Result<Vec<TileViews>, String> {
+pub fn write(sizes_file: &Path, out: &Path) -> Result<(Vec<TileViews>, TopViews), String> {
     let tiles = design::load_tiles(sizes_file).map_err(|e| e.to_string())?;
     let views = build(&tiles)?;
+    let whole = build_top(&views)?;
     fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
+    let put = |name: &str, ext: &str, bytes: &[u8]| {
+        let path = out.join(format!("{name}.{ext}"));
+        fs::write(&path, bytes).map_err(|e| format!("{}: {e}", path.display()))
+    };
     for v in &views {
-        let put = |ext: &str, bytes: &[u8]| {
-            let path = out.join(format!("{}.{ext}", v.name));
-            fs::write(&path, bytes).map_err(|e| format!("{}: {e}", path.display()))
-        };
-        put("gds", &v.gds)?;
-        put("lef", v.lef.as_bytes())?;
-        put("spice", v.spice.as_bytes())?;
-        put("placement.txt", v.placement.as_bytes())?;
+        put(&v.name, "gds", &v.gds)?;
+        put(&v.name, "lef", v.lef.as_bytes())?;
+        put(&v.name, "spice", v.spice.as_bytes())?;
+        put(&v.name, "placement.txt", v.placement.as_bytes())?;
     }
-    Ok(views)
+    put(top::NAME, "gds", &whole.gds)?;
+    put(top::NAME, "lef", whole.lef.as_bytes())?;
+    put(top::NAME, "placement.txt", whole.placement.as_bytes())?;
+    Ok((views, whole))
 }
