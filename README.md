@@ -17,7 +17,7 @@ unset or holds no kit.
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds the sizer, sweeps the gm/ID tables (1,980 ngspice sweeps in 18 processes, 69 s on 8 cores and 187 s on 2 in the runs of `doc/reports/tables.md`), sizes the buffer and writes its netlist and every tile's GDS, LEF, netlist and placement report under `build/` |
+| `make` | builds the sizer, sweeps the gm/ID tables (1,980 ngspice sweeps in 18 processes, 69 s on 8 cores and 187 s on 2 in the runs of `doc/reports/tables.md`), sizes the buffer and writes its netlist, every tile's GDS, LEF, netlist and placement report, and the top cell's GDS, LEF and floorplan report under `build/` |
 | `make test` | runs `cargo test`, `make check-prediction`, then `signoff run signoff/dac_buffer.toml` whole (359 s on 8 cores in the CI run of commit c2726ce, whose whole run took 2,630 s of CPU) |
 
 The other targets are listed below.
@@ -186,6 +186,39 @@ extraction of the 13.66 um and 34.76 um plates this is 17.9 fF on ccp and 106.7 
 ccn, so post-layout runs see about 4.5% more Miller capacitance than the kit's model
 gives for the drawn plates.
 
+### 4.4 Top cell
+
+The top cell `dac_buffer` is one flat cell written next to the tiles
+(`dac_buffer.gds`, `dac_buffer.lef` and the floorplan report
+`dac_buffer.placement.txt`). Its schematic is the sizer's `dac_buffer.spice`. Every
+tile stands in one column, left edges on a met3 routing channel, in the order below
+from the bottom.
+
+| Place | Tile | Note |
+| --- | --- | --- |
+| 1 | `bias` | slow bias nets only |
+| 2 | `resistors` | next to the bias that uses nr, ns and vref |
+| 3 to 5 | `pmos_pair`, `nmos_sources`, `nmos_cascodes` | fn1 and fn2 short |
+| 6 | `miller` | turned over, so ccn and fn2 face the NMOS cascodes and ccp faces the fp2 group |
+| 7 to 9 | `nmos_pair`, `pmos_cascodes`, `pmos_sources` | the fp2 group with the Miller tile |
+| 10, 11 | `output_pmos`, `output_nmos` | na, nb and OUT |
+
+The channel holds one vertical met3 track for each net that two or more tiles share
+and for each port, and every pin reaches its track on met2 through a via2. VDD and VSS
+run on 2 um tracks, the others on 0.4 um tracks at a 0.8 um pitch. The PMOS-side
+cascode source fp2 has no channel track, because each 0.1 pF on it costs more than
+1 dB of gain margin (design review DR-14). Its four tiles stand together, and one
+0.4 um met3 track over their left margin, 0.2 um right of the channel, joins their
+fp2 pins through a via2 each.
+
+An outer P+ tap ring, 0.6 um wide on li1 and met1 with licon and mcon along its
+middle, stands 2 um outside every other shape, under one hvi that covers the block. A
+met1 spur, a via and a met2 run tie it to the VSS run where VSS leaves the channel.
+The ports are labelled on metal in the top cell: INP, INN and OUT on met2 at the
+channel's left edge, VDD and VSS along their whole met3 tracks. The LEF is CLASS
+BLOCK with each pin on its own metal and every other shape of met2, met3 and met4
+under OBS, with li1 and met1 blocked whole.
+
 ## 5 gm/ID tables
 
 `kudzu-sizer tables build/tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt, ss
@@ -217,7 +250,7 @@ from the top of the VGS axis down to the first peak of gm/ID. The design charts 
 | `src/gmid/` | table sweeps, lookups and charts |
 | `src/sizing/` | design and limits files, device model, network solver, search, prediction |
 | `src/blocks/` | one module for each block (`dac_buffer`) |
-| `src/layout/` | geometry, placement, arrays, Miller plates, tiles and views |
+| `src/layout/` | geometry, placement, arrays, Miller plates, tiles, channel, top cell and views |
 | `designs/` | design files |
 | `benches/` | ngspice testbenches and the table sweep deck |
 | `checks/` | decks of the project's own checks |
