@@ -10,9 +10,10 @@ CHARTS  := build/charts
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 SIZED   := $(BUFFER)/sizes.toml $(BUFFER)/predicted.toml $(BUFFER)/dac_buffer.spice
+EXTRACT := build/extracted
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test cargo-test signoff charts check-prediction clean
+.PHONY: all test cargo-test signoff charts check-prediction check-resistors clean
 
 all: $(TABLES) $(CHARTS) $(SIZED) $(BUFFER)/tiles.stamp
 
@@ -69,11 +70,17 @@ charts: $(CHARTS)
 check-prediction: $(SIZED)
 	$(SIZER) check-prediction $(BUFFER)
 
+# The old extraction goes first, so a failed extract cannot pass on stale units.
+check-resistors: $(BUFFER)/tiles.stamp
+	rm -f $(EXTRACT)/resistors.spice
+	signoff extract signoff/dac_buffer.toml resistors
+	$(SIZER) check-resistors $(EXTRACT)/resistors.spice $(BUFFER)/resistors.spice
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: cargo-test check-prediction signoff
+test: cargo-test check-prediction check-resistors signoff
 
 cargo-test: all
 	$(call TIMED,$(CARGO) test --release --locked)

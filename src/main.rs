@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use kudzu_sizer::gmid::{plot, sweep, tables};
-use kudzu_sizer::layout::tiles;
+use kudzu_sizer::layout::{resistor_check, tiles};
 use kudzu_sizer::publish;
 use kudzu_sizer::sizing::{prediction, sizer};
 
@@ -22,6 +22,7 @@ commands:
   tables            sweep the gm/ID tables with ngspice
   plot              draw the design charts of the typical tables
   check-prediction  compare the sizer's predictions with ngspice
+  check-resistors   compare extracted resistor strings with the schematic
   help COMMAND      the arguments of one command
 
   kudzu-sizer --version";
@@ -31,7 +32,7 @@ struct Command {
     help: &'static str,
 }
 
-const COMMANDS: [Command; 5] = [
+const COMMANDS: [Command; 6] = [
     Command {
         name: "size",
         help: "usage: kudzu-sizer size DESIGN.toml LIMITS.toml TABLEDIR OUTDIR
@@ -50,8 +51,9 @@ previous outputs in OUTDIR as they were.
         name: "tiles",
         help: "usage: kudzu-sizer tiles SIZES.toml OUTDIR
 
-Draws every matched tile of the sizing database and writes its GDS, LEF,
-netlist and placement report to OUTDIR, then prints each tile's area.
+Draws every tile of the sizing database (the matched MOS arrays and the
+resistor strings) and writes its GDS, LEF, netlist and placement report to
+OUTDIR, then prints each tile's area.
 
   SIZES.toml    sizing database written by `kudzu-sizer size`
   OUTDIR        output folder, made when missing",
@@ -92,6 +94,19 @@ current at ff, -40 C, 3.6 V with the output at VDD - 0.3 V. Prints 'outside'
 and fails for a figure more than 20% from ngspice (10% for the current).
 
   BUILDDIR      folder written by `kudzu-sizer size`",
+    },
+    Command {
+        name: "check-resistors",
+        help: "usage: kudzu-sizer check-resistors EXTRACTED SCHEMATIC
+
+Follows each resistor of the schematic netlist as a string of res_xhigh_po
+units between its two end nets in the extracted netlist, and compares the
+units in series (exactly) and each unit's width and length (within 1%).
+Units with both ends on one net are taken as dummies. Prints what it found
+for every resistor, and fails naming the resistor, the figure and both values.
+
+  EXTRACTED     netlist of `signoff extract CONFIG resistors`
+  SCHEMATIC     the tile's netlist written by `kudzu-sizer tiles`",
     },
 ];
 
@@ -171,6 +186,22 @@ fn check_prediction(folder: &str) -> Result<(), String> {
     }
 }
 
+fn check_resistors(extracted: &str, schematic: &str) -> Result<(), String> {
+    let drawn = resistor_check::read(Path::new(extracted))?;
+    let wanted = resistor_check::read(Path::new(schematic))?;
+    let outcome = resistor_check::check(&drawn, &wanted, resistor_check::TOLERANCE)?;
+    for line in &outcome.lines {
+        println!("{line}");
+    }
+    if outcome.faults.is_empty() {
+        return Ok(());
+    }
+    for fault in &outcome.faults {
+        println!("fail {fault}");
+    }
+    Err(format!("the resistor strings differ from the schematic in {} places", outcome.faults.len()))
+}
+
 fn dispatch(command: &str, args: &[String]) -> Result<(), String> {
     match command {
         "size" => {
@@ -186,6 +217,10 @@ fn dispatch(command: &str, args: &[String]) -> Result<(), String> {
         "check-prediction" => {
             let a = positional(command, args, 1)?;
             check_prediction(&a[0])
+        }
+        "check-resistors" => {
+            let a = positional(command, args, 2)?;
+            check_resistors(&a[0], &a[1])
         }
         "tables" => tables_command(args),
         "plot" => {

@@ -10,6 +10,7 @@ use crate::kit::passives::{CAPACITOR_MODEL, MIM_F_PER_UM2, RESISTOR_MODEL};
 use crate::sizing::design::Design;
 use crate::sizing::model::{resistor_length, Env, ResistorModel};
 use crate::sizing::network::{Complex, Network, Oriented};
+use crate::sizing::strings;
 
 // ----------------------------------------------------------------------------
 // Topology
@@ -28,14 +29,32 @@ pub struct Part {
     pub fingers: u32,
 }
 
+// A resistor is a series string of units. Until the block's unit is chosen
+// each one is a single body of the length its wanted value needs.
 #[derive(Clone, Debug)]
 pub struct Resistor {
     pub name: &'static str,
     pub role: &'static str,
     pub nets: [&'static str; 2],
     pub width: f64,
-    pub length: f64,
-    pub ohms: f64,
+    pub unit_length: f64,
+    pub units: u32,
+    pub wanted: f64,
+}
+
+impl Resistor {
+    fn single(name: &'static str, role: &'static str, nets: [&'static str; 2], width: f64, ohms: f64) -> Resistor {
+        Resistor { name, role, nets, width, unit_length: resistor_length(width, ohms), units: 1, wanted: ohms }
+    }
+
+    // drawn value at the typical sheet
+    pub fn ohms(&self) -> f64 {
+        strings::string_value(self.width, self.unit_length, self.units)
+    }
+
+    pub fn at(&self, env: &Env, model: ResistorModel) -> f64 {
+        self.units as f64 * env.resistance_with(model, self.width, self.unit_length)
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -90,6 +109,17 @@ pub const SWING_MARGIN: f64 = 0.15; // V from a rail at the swing rows
 pub const STARTUP_OHMS: f64 = 3.0e6;
 pub const DIVIDER_OHMS: f64 = 3.6e6;
 pub const DIVIDER_RATIO: f64 = 0.47;
+// Every resistor is drawn 0.69 um wide, the narrowest of the kit's fixed
+// widths without the model's current-crowding term. Against 0.35 um it gives
+// the poly CD less than half its share of each value and about 4.6 times the
+// area per ohm for mismatch, which keeps the reference resistor rb, and so
+// every bias current, closer to its sizing. It costs about twice the area of
+// 0.35 um units.
+pub const RESISTOR_WIDTH: f64 = 0.69;
+// Each resistor is a whole number of units within 1% of its sized value.
+// Units under 4 um would leave the two heads over 1.5% of a unit.
+pub const RESISTOR_TOLERANCE: f64 = 0.01;
+pub const SHORTEST_UNIT_UM: f64 = 4.0;
 // Source drops at tt, where the thick-oxide devices' gds has flattened out
 pub const DROP_TOP: f64 = 0.5;
 pub const DROP_BOTTOM: f64 = 0.4;
@@ -121,8 +151,18 @@ impl Sizing {
 
     fn set_resistor(&mut self, name: &str, ohms: f64) {
         let r = self.resistors.iter_mut().find(|r| r.name == name).unwrap();
-        r.ohms = ohms;
-        r.length = resistor_length(r.width, ohms);
+        *r = Resistor::single(r.name, r.role, r.nets, r.width, ohms);
+    }
+
+    // one unit length for the block, and each resistor's count of it
+    fn draw_resistors(&mut self) -> Result<(), String> {
+        let wanted: Vec<f64> = self.resistors.iter().map(|r| r.wanted).collect();
+        let chosen = strings::choose(RESISTOR_WIDTH, &wanted, RESISTOR_TOLERANCE, SHORTEST_UNIT_UM)?;
+        for (r, count) in self.resistors.iter_mut().zip(chosen.counts) {
+            r.unit_length = chosen.length;
+            r.units = count;
+        }
+        Ok(())
     }
 
     pub fn top_units(&self) -> u32 {
@@ -307,7 +347,7 @@ pub fn bench(s: &Sizing, env: &Env, model: ResistorModel, level: f64, load: Load
         n.mos(p.name, p.polarity, p.length, s.width(p.name), p.nets);
     }
     for r in &s.resistors {
-        n.resistor(r.name, env.resistance_with(model, r.width, r.length), r.nets);
+        n.resistor(r.name, r.at(env, model), r.nets);
     }
     for c in &s.capacitors {
         n.capacitor(c.name, env.capacitance(c.side, c.side), c.nets);
@@ -330,7 +370,7 @@ pub fn guess(s: &Sizing, env: &Env, network: &Network, level: f64) -> Result<Vec
         let p = s.part(name);
         env.vgs_for(p.polarity, p.length, s.width(name), current, 1.0, vsb)
     };
-    let r = |name: &str| s.resistor(name).ohms;
+    let r = |name: &str| s.resistor(name).ohms();
     let i_ref = REFERENCE_FINGERS as f64 * u;
     let nr = i_ref * r("rb");
     let nb1 = nr.min(1.5);
@@ -767,14 +807,14 @@ pub fn build(knobs: &Knobs, design: &Design, tt: &Env, slowest: &dyn Slowest, ai
     let vgs_ref = tt.vgs_for(N, knobs.l_source, sizing.width("mb1"), i_ref, 1.6, 0.0)?;
     let (_, source) = tt.at_current(P, knobs.l_source, fw, u, 0.5, 0.0)?;
     let r_cascode = (source.vdsat + 0.1) / u;
-    let res = |name, role, nets, width: f64, ohms: f64| Resistor { name, role, nets, width, length: resistor_length(width, ohms), ohms };
+    let res = |name, role, nets, ohms: f64| Resistor::single(name, role, nets, RESISTOR_WIDTH, ohms);
     sizing.resistors = vec![
-        res("rb", "reference", ["nr", "VSS"], 0.69, vgs_ref / i_ref),
-        res("rsu", "startup", ["VDD", "ns"], 0.35, STARTUP_OHMS),
-        res("rcn", "cascode_bias", ["ncr", "VSS"], 0.69, r_cascode),
-        res("rcp", "cascode_bias", ["VDD", "pcr"], 0.69, r_cascode),
-        res("rv1", "switch_reference", ["VDD", "vref"], 0.35, DIVIDER_OHMS * (1.0 - DIVIDER_RATIO)),
-        res("rv2", "switch_reference", ["vref", "VSS"], 0.35, DIVIDER_OHMS * DIVIDER_RATIO),
+        res("rb", "reference", ["nr", "VSS"], vgs_ref / i_ref),
+        res("rsu", "startup", ["VDD", "ns"], STARTUP_OHMS),
+        res("rcn", "cascode_bias", ["ncr", "VSS"], r_cascode),
+        res("rcp", "cascode_bias", ["VDD", "pcr"], r_cascode),
+        res("rv1", "switch_reference", ["VDD", "vref"], DIVIDER_OHMS * (1.0 - DIVIDER_RATIO)),
+        res("rv2", "switch_reference", ["vref", "VSS"], DIVIDER_OHMS * DIVIDER_RATIO),
     ];
     sizing.capacitors = miller(1.0e-12, 1.0e-12);
 
@@ -786,12 +826,15 @@ pub fn build(knobs: &Knobs, design: &Design, tt: &Env, slowest: &dyn Slowest, ai
         let v = |net: &str| solved.voltages[b.network.index(net).unwrap()];
         let top_drop = tt.point.vdd - v("fp2");
         let bottom_drop = v("fn2");
-        let rcp = sizing.resistor("rcp").ohms + (DROP_TOP - top_drop) / u;
-        let rcn = sizing.resistor("rcn").ohms + (DROP_BOTTOM - bottom_drop) / u;
+        let rcp = sizing.resistor("rcp").wanted + (DROP_TOP - top_drop) / u;
+        let rcn = sizing.resistor("rcn").wanted + (DROP_BOTTOM - bottom_drop) / u;
         sizing.set_resistor("rcp", rcp.max(10e3));
         sizing.set_resistor("rcn", rcn.max(10e3));
         last = Some(solved.voltages);
     }
+
+    // every later step sees the resistors as drawn
+    sizing.draw_resistors()?;
 
     // Stack devices widened from the mismatch floor until the output
     // quiescent current at tt falls to the aim; wider stacks give less.
@@ -922,8 +965,12 @@ pub fn netlist(s: &Sizing) -> String {
         )
         .unwrap();
     }
+    // One body of each string's drawn value: 184 unit instances made the
+    // benches ten times slower and drove some operating points to false roots.
     for r in &s.resistors {
-        writeln!(text, "X{} {} {} VSS {RESISTOR_MODEL} W={} L={}", r.name, r.nets[0], r.nets[1], number(r.width), number(r.length)).unwrap();
+        let length = strings::equivalent_length(r.width, r.unit_length, r.units);
+        writeln!(text, "* {}: {} units of {} by {} um, as one body of their value", r.name, r.units, number(r.width), number(r.unit_length)).unwrap();
+        writeln!(text, "X{} {} {} VSS {RESISTOR_MODEL} W={} L={}", r.name, r.nets[0], r.nets[1], number(r.width), number(length)).unwrap();
     }
     for c in &s.capacitors {
         writeln!(text, "X{} {} {} {CAPACITOR_MODEL} W={} L={}", c.name, c.nets[0], c.nets[1], number(c.side), number(c.side)).unwrap();
@@ -932,11 +979,12 @@ pub fn netlist(s: &Sizing) -> String {
     text
 }
 
-// the matched tiles the array compiler draws
-pub const TILES: [(&str, &str, [&str; 2]); 3] = [
-    ("nmos_pair", "pair", ["mnip", "mnin"]),
-    ("pmos_pair", "pair", ["mpip", "mpin"]),
-    ("pmos_mirror", "mirror", ["mp1", "mp2"]),
+// the tiles the compiler draws, with their kind and devices
+pub const TILES: [(&str, &str, &[&str]); 4] = [
+    ("nmos_pair", "pair", &["mnip", "mnin"]),
+    ("pmos_pair", "pair", &["mpip", "mpin"]),
+    ("pmos_mirror", "mirror", &["mp1", "mp2"]),
+    ("resistors", "resistors", &["rb", "rcn", "rcp", "rsu", "rv1", "rv2"]),
 ];
 
 pub fn sizes_toml(s: &Sizing) -> String {
@@ -949,15 +997,17 @@ pub fn sizes_toml(s: &Sizing) -> String {
         writeln!(text, "w_um    = {}\nl_um    = {}\nfingers = {}\n", number(p.fingers as f64 * s.finger_width), number(p.length), p.fingers).unwrap();
     }
     for r in &s.resistors {
-        writeln!(text, "[[resistor]]\nname  = \"{}\"\nrole  = \"{}\"\nmodel = \"res_xhigh_po\"", r.name, r.role).unwrap();
-        writeln!(text, "w_um  = {}\nl_um  = {}\nvalue = {:.1}\n", number(r.width), number(r.length), r.ohms).unwrap();
+        writeln!(text, "[[resistor]]\nname      = \"{}\"\nrole      = \"{}\"\nmodel     = \"res_xhigh_po\"", r.name, r.role).unwrap();
+        writeln!(text, "nets      = [\"{}\", \"{}\"]\nw_um      = {}\nunit_l_um = {}", r.nets[0], r.nets[1], number(r.width), number(r.unit_length)).unwrap();
+        writeln!(text, "units     = {}\nvalue     = {:.1}\nwanted    = {:.1}\n", r.units, r.ohms(), r.wanted).unwrap();
     }
     for c in &s.capacitors {
         writeln!(text, "[[capacitor]]\nname  = \"{}\"\nrole  = \"{}\"\nmodel = \"cap_mim_m3_1\"", c.name, c.role).unwrap();
         writeln!(text, "w_um  = {}\nl_um  = {}\nvalue = {:.4e}\n", number(c.side), number(c.side), c.farads).unwrap();
     }
     for (name, kind, devices) in TILES {
-        writeln!(text, "[[tile]]\nname    = \"{name}\"\nkind    = \"{kind}\"\ndevices = [\"{}\", \"{}\"]\n", devices[0], devices[1]).unwrap();
+        let list: Vec<String> = devices.iter().map(|d| format!("\"{d}\"")).collect();
+        writeln!(text, "[[tile]]\nname    = \"{name}\"\nkind    = \"{kind}\"\ndevices = [{}]\n", list.join(", ")).unwrap();
     }
     text
 }

@@ -25,6 +25,7 @@ pub enum Layer {
     Met4,
     Capm,
     Rpm,
+    Urpm,
     PolyRes,
     Boundary,
 }
@@ -49,6 +50,7 @@ impl Layer {
             Layer::Met4 => (71, 20),
             Layer::Capm => (89, 44),
             Layer::Rpm => (86, 20),
+            Layer::Urpm => (79, 20),
             Layer::PolyRes => (66, 13),
             Layer::Hvi => (75, 20),
             Layer::Nsdm => (93, 44),

@@ -47,6 +47,16 @@ pub mod rule {
     pub const HVNTM_TO_PTAP: i64 = 185; // hvntm.5, hvntm.6a
     pub const IMPLANT_TO_OTHER_DIFF: i64 = 130; // nsd.7, psd.7
     pub const TAP_REACH: i64 = 15_000; // LU.2, LU.3
+
+    // precision poly resistor
+    pub const PREC_CONTACT_WIDTH: i64 = 190; // licon.1b
+    pub const PREC_CONTACT_LENGTH: i64 = 2_000; // licon.1c
+    pub const PREC_ONE_CONTACT_WIDEST: i64 = 690; // rpm.1g, rpm.1h: one licon a head
+    pub const PREC_TO_POLY_OR_TAP: i64 = 480; // poly.9
+    pub const RPM_AROUND_PREC: i64 = 200; // rpm.3, urpm alike
+    pub const RPM_WIDTH: i64 = 1_270; // rpm.1a, urpm.1a
+    pub const PSDM_AROUND_PREC: i64 = 110; // rpm.4
+    pub const NPC_AROUND_PREC: i64 = 95; // rpm.5, and at most this by npc.5
 }
 
 // ----------------------------------------------------------------------------
@@ -84,6 +94,13 @@ pub mod recipe {
     pub const STRIP_GAP: i64 = 400;
     pub const RING_LICON_PITCH: i64 = 510;
     pub const EDGE: i64 = 400;
+
+    // Resistor units sit as far apart as poly.9 asks of unrelated poly, as
+    // the kit's own resistor generator places them, so their etch matches.
+    pub const UNIT_GAP: i64 = 480;
+    pub const UNIT_TO_RING: i64 = 600;
+    pub const HEAD_LENGTH: i64 = 2_080;
+    pub const HEAD_MCONS: usize = 3;
 }
 
 #[cfg(test)]
@@ -122,5 +139,11 @@ mod tests {
         assert!(MV_DIFF_SPACE <= ROW_GAP + 2 * POLY_END);
         assert!(POLY_SPACE <= CONTACT_GAP && LI_WIDTH <= GATE_PAD);
         assert!(NWELL_AROUND_MV_TAP <= EDGE);
+
+        // resistor units and heads
+        assert!(UNIT_GAP >= PREC_TO_POLY_OR_TAP && UNIT_TO_RING >= PREC_TO_POLY_OR_TAP);
+        assert_eq!(HEAD_LENGTH, PREC_CONTACT_LENGTH + POLY_AROUND_LICON);
+        assert!(UNIT_GAP >= LI_WIDTH);
+        assert!(HEAD_MCONS as i64 * MCON_PITCH <= HEAD_LENGTH);
     }
 }

@@ -4,10 +4,13 @@
 
 // Magic reads no drawn hvntm or npc and takes hvi only as a qualifier, and the
 // KLayout deck has no enclosure rules for these layers, so a tile could break
-// them and still pass sign-off. Values are the kit's published rules.
+// them and still pass sign-off. The same holds for the implants around a
+// res_xhigh_po, which Magic regenerates and the deck never measures. Values
+// are the kit's published rules.
 
 use crate::kit::Layer;
 use crate::kit::rule::{HVI_AROUND_DIFF, HVNTM_AROUND_NDIFF, HVNTM_TO_PTAP, IMPLANT_AROUND_DIFF, IMPLANT_TO_OTHER_DIFF, NPC_AROUND_LICON as NPC_AROUND_POLY_LICON};
+use crate::kit::rule::{NPC_AROUND_PREC, PSDM_AROUND_PREC, RPM_AROUND_PREC};
 use crate::layout::geometry::{subtract, Cell, Rect};
 
 // ----------------------------------------------------------------------------
@@ -102,6 +105,13 @@ pub fn check(cell: &Cell) -> Vec<String> {
     faults.extend(enclosure(&poly_licon, &npc, NPC_AROUND_POLY_LICON, "poly licon outside npc"));
     faults.extend(enclosure(&licon, &li1, 0, "licon outside li1"));
 
+    // precision resistors, heads and all
+    let precision = overlapping(&poly, &rects(cell, Layer::PolyRes));
+    let urpm = rects(cell, Layer::Urpm);
+    faults.extend(enclosure(&precision, &urpm, RPM_AROUND_PREC, "precision resistor outside urpm"));
+    faults.extend(enclosure(&precision, &psdm, PSDM_AROUND_PREC, "precision resistor outside psdm"));
+    faults.extend(enclosure(&precision, &npc, NPC_AROUND_PREC, "precision resistor outside npc"));
+
     // spacings
     let spacing = |a: &[Rect], b: &[Rect], least: i64, what: &str| -> Vec<String> {
         let mut found = Vec::new();
@@ -182,6 +192,34 @@ mod tests {
         cell.add(Layer::Npc, contact.grow(100));
         cell.add(Layer::Li1, contact.grow_xy(0, 80));
         assert_eq!(check(&cell), Vec::<String>::new());
+    }
+
+    // one resistor beside a P+ tap, each implant at the given margin
+    fn resistor(urpm: i64, psdm: i64, npc: i64) -> Cell {
+        let mut cell = Cell::new("case");
+        let poly = Rect::new(0, 0, 690, 17_500);
+        cell.add(Layer::Poly, poly);
+        cell.add(Layer::PolyRes, Rect::new(0, 2_080, 690, 15_420));
+        cell.add(Layer::Urpm, poly.grow(urpm));
+        cell.add(Layer::Psdm, poly.grow(psdm));
+        cell.add(Layer::Npc, poly.grow(npc));
+        let t = Rect::new(2_000, 0, 2_600, 17_500);
+        cell.add(Layer::Tap, t);
+        cell.add(Layer::Psdm, t.grow(125));
+        cell.add(Layer::Hvi, poly.union(&t).grow(180));
+        cell
+    }
+
+    #[test]
+    fn resistor_implants_at_and_past_the_limit() {
+        assert_eq!(check(&resistor(200, 110, 95)), Vec::<String>::new());
+        for (case, what) in [(resistor(195, 110, 95), "outside urpm"), (resistor(200, 105, 95), "outside psdm"), (resistor(200, 110, 90), "outside npc")] {
+            let faults = check(&case);
+            assert!(faults.iter().any(|f| f.contains(what)), "{what}: {faults:?}");
+        }
+        let mut bare = resistor(200, 110, 95);
+        bare.shapes.retain(|s| s.layer != Layer::Urpm);
+        assert!(check(&bare).iter().any(|f| f.contains("outside urpm")));
     }
 
     #[test]

@@ -5,9 +5,9 @@
 use std::fs;
 use std::path::Path;
 
-use crate::layout::array;
 use crate::layout::views;
-use crate::sizing::design::{self, Tile};
+use crate::layout::{array, resistors};
+use crate::sizing::design::{self, ResistorTile, Tile};
 
 pub struct TileViews {
     pub name: String,
@@ -35,10 +35,27 @@ pub fn build(tiles: &[Tile]) -> Result<Vec<TileViews>, String> {
     Ok(all)
 }
 
+pub fn build_resistors(tiles: &[ResistorTile]) -> Result<Vec<TileViews>, String> {
+    let mut all = Vec::new();
+    for tile in tiles {
+        let drawn = resistors::draw(tile)?;
+        all.push(TileViews {
+            name: tile.name.clone(),
+            gds: views::gds_bytes(&drawn.cell)?,
+            lef: views::lef_text(&drawn.cell, &["VDD", resistors::RAIL])?,
+            spice: resistors::spice(tile),
+            placement: resistors::report(tile, &drawn),
+            area_um2: drawn.cell.area_um2(),
+        });
+    }
+    Ok(all)
+}
+
 // Everything is built in memory first, so a failure leaves no partial output.
 pub fn write(sizes_file: &Path, out: &Path) -> Result<Vec<TileViews>, String> {
-    let tiles = design::load_tiles(sizes_file).map_err(|e| e.to_string())?;
-    let views = build(&tiles)?;
+    let layouts = design::load_layouts(sizes_file).map_err(|e| e.to_string())?;
+    let mut views = build(&layouts.arrays)?;
+    views.extend(build_resistors(&layouts.resistors)?);
     fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
     for v in &views {
         let put = |ext: &str, bytes: &[u8]| {

@@ -7,6 +7,7 @@ use std::path::Path;
 
 use crate::kit::Polarity;
 use crate::kit::devices::{MIN_LENGTH_NM, MIN_WIDTH_NM};
+use crate::kit::passives;
 use crate::layout::placement::{self, GroupKind};
 use crate::sizing::inputs::{plain_name, Source};
 
@@ -166,6 +167,20 @@ pub struct SizedPassive {
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+pub struct SizedResistor {
+    pub name: String,
+    pub role: String,
+    pub model: String,
+    pub nets: Vec<String>,
+    pub w_um: f64,
+    pub unit_l_um: f64,
+    pub units: u32,
+    pub value: f64,
+    pub wanted: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct SizedTile {
     pub name: String,
     pub kind: String,
@@ -177,7 +192,7 @@ pub struct SizedTile {
 pub struct Sizes {
     pub finger_width_um: f64,
     pub device: Vec<SizedDevice>,
-    pub resistor: Vec<SizedPassive>,
+    pub resistor: Vec<SizedResistor>,
     pub capacitor: Vec<SizedPassive>,
     pub tile: Vec<SizedTile>,
 }
@@ -197,7 +212,85 @@ pub struct Tile {
     pub fingers: Vec<u32>,
 }
 
+// One resistor of a resistor tile, as a string of units between its ends
+#[derive(Clone, Debug, PartialEq)]
+pub struct UnitString {
+    pub name: String,
+    pub ends: [String; 2],
+    pub units: u32,
+}
+
+#[derive(Clone, Debug)]
+pub struct ResistorTile {
+    pub name: String,
+    pub width_nm: i64,
+    pub unit_length_nm: i64,
+    pub strings: Vec<UnitString>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Layouts {
+    pub arrays: Vec<Tile>,
+    pub resistors: Vec<ResistorTile>,
+}
+
 pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
+    Ok(load_layouts(path)?.arrays)
+}
+
+fn resistor_tile(source: &Source, sizes: &Sizes, index: usize) -> Result<ResistorTile, DesignError> {
+    let tile = &sizes.tile[index];
+    let tile_error = |key: &str, message: String| source.entry_error("tile", index, &tile.name, key, message);
+    if tile.devices.is_empty() {
+        return Err(tile_error("devices", "a resistor tile holds one or more resistors".into()));
+    }
+    let mut strings = Vec::new();
+    let mut unit: Option<(i64, i64, &str)> = None;
+    for name in &tile.devices {
+        let (r, resistor) = sizes
+            .resistor
+            .iter()
+            .enumerate()
+            .find(|(_, r)| &r.name == name)
+            .ok_or_else(|| tile_error("devices", format!("no resistor '{name}'")))?;
+        let fail = |key: &str, message: String| source.entry_error("resistor", r, name, key, message);
+        if !plain_name(name) {
+            return Err(fail("name", "a resistor name is a letter followed by letters, digits and underscores".into()));
+        }
+        if resistor.model != "res_xhigh_po" {
+            return Err(fail("model", format!("'{}' is not res_xhigh_po", resistor.model)));
+        }
+        let ends: [String; 2] = resistor
+            .nets
+            .clone()
+            .try_into()
+            .map_err(|_| fail("nets", "a resistor has two nets".into()))?;
+        if ends.iter().any(|n| !plain_name(n)) || ends[0] == ends[1] {
+            return Err(fail("nets", format!("{ends:?} are not two different net names")));
+        }
+        let width = to_grid(resistor.w_um)
+            .filter(|_| passives::is_fixed_width(resistor.w_um))
+            .ok_or_else(|| fail("w_um", format!("{} um is not one of the kit's res_xhigh_po widths", resistor.w_um)))?;
+        let length = to_grid(resistor.unit_l_um)
+            .filter(|l| *l > 0)
+            .ok_or_else(|| fail("unit_l_um", format!("{} um is not a positive length on the 5 nm grid", resistor.unit_l_um)))?;
+        if resistor.units == 0 {
+            return Err(fail("units", "a resistor has one or more units".into()));
+        }
+        match unit {
+            None => unit = Some((width, length, name)),
+            Some((w, l, first)) if (w, l) != (width, length) => {
+                return Err(fail("unit_l_um", format!("its unit differs from that of '{first}'; a tile's resistors share one unit")));
+            }
+            _ => {}
+        }
+        strings.push(UnitString { name: name.clone(), ends, units: resistor.units });
+    }
+    let (width_nm, unit_length_nm, _) = unit.unwrap();
+    Ok(ResistorTile { name: tile.name.clone(), width_nm, unit_length_nm, strings })
+}
+
+pub fn load_layouts(path: &Path) -> Result<Layouts, DesignError> {
     let source = Source::read(path)?;
     let sizes: Sizes = source.parse()?;
     let finger_width_nm = to_grid(sizes.finger_width_um).filter(|w| *w >= MIN_WIDTH_NM).ok_or_else(|| {
@@ -212,10 +305,15 @@ pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
     }
 
     let mut tiles = Vec::new();
+    let mut resistors = Vec::new();
     for (index, tile) in sizes.tile.iter().enumerate() {
         let tile_error = |key: &str, message: String| source.entry_error("tile", index, &tile.name, key, message);
         if !plain_name(&tile.name) {
             return Err(tile_error("name", "a tile name is a letter followed by letters, digits and underscores".into()));
+        }
+        if tile.kind == "resistors" {
+            resistors.push(resistor_tile(&source, &sizes, index)?);
+            continue;
         }
         let mut members = Vec::new();
         for name in &tile.devices {
@@ -264,8 +362,8 @@ pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
         placement::check_fingers(kind, fingers[0]).map_err(|m| device_error(first_index, "fingers", m))?;
         tiles.push(Tile { name: tile.name.clone(), kind, polarity, length_nm, finger_width_nm, fingers });
     }
-    if tiles.is_empty() {
+    if tiles.is_empty() && resistors.is_empty() {
         return Err(source.error(None, "key 'tile'", "no tile is given"));
     }
-    Ok(tiles)
+    Ok(Layouts { arrays: tiles, resistors })
 }

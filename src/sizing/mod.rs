@@ -9,3 +9,4 @@ pub mod network;
 pub mod prediction;
 pub mod sizer;
 pub mod spec;
+pub mod strings;

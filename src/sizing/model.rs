@@ -163,9 +163,7 @@ impl<'a> Env<'a> {
     // but ngspice 45 applies neither to it (the same 157.7 kohm at -40, 25 and
     // 125 C), so the model holds the value over temperature as the simulator does.
     pub fn resistance(&self, w: f64, l: f64) -> f64 {
-        let sheet = self.sheet();
-        let body = sheet * (l - passives::LENGTH_LOSS) / passives::effective_width(w);
-        body + 2.0 * passives::head(w)
+        passives::resistance(self.sheet(), w, l)
     }
 
     // body and heads with the kit's tc1 and tc2 about 25 C, when asked

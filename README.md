@@ -18,13 +18,14 @@ unset or holds no kit.
 | Command | What it does |
 | --- | --- |
 | `make` | builds the sizer, sweeps the gm/ID tables (1,980 ngspice sweeps in 18 processes, 69 s on 8 cores and 187 s on 2 in the runs of `doc/reports/tables.md`), sizes the buffer and writes its netlist and every tile's GDS, LEF, netlist and placement report under `build/` |
-| `make test` | runs `cargo test`, `make check-prediction`, then `signoff run signoff/dac_buffer.toml` whole (359 s on 8 cores in the CI run of commit c2726ce, whose whole run took 2,630 s of CPU) |
+| `make test` | runs `cargo test`, `make check-prediction`, `make check-resistors`, then `signoff run signoff/dac_buffer.toml` whole (359 s on 8 cores in the CI run of commit c2726ce, whose whole run took 2,630 s of CPU) |
 
 The other targets are listed below.
 
 | Target | What it does |
 | --- | --- |
 | `make check-prediction` | compares the sizer's predictions with ngspice (section 3) |
+| `make check-resistors` | extracts the resistor tile and compares its unit strings with the schematic (section 4) |
 | `make charts` | redraws the design charts and copies them to `doc/charts/` |
 | `make clean` | removes `build/` and `target/` |
 
@@ -80,7 +81,7 @@ outputs are listed below.
 
 | File under `build/dac_buffer/` | Contents |
 | --- | --- |
-| `sizes.toml` | every device with role, W, L and fingers, the resistors and capacitors, and the matched tiles |
+| `sizes.toml` | every device with role, W, L and fingers, every resistor with its nets, width, unit length, units, drawn and wanted value, the capacitors, and the tiles |
 | `predicted.toml` | input-pair gm, open-loop gain in V/V and UGB at tt, 3.3 V, 27 C, output at VDD/2, and the supply current at ff, -40 C, 3.6 V, output at VDD - 0.3 V |
 | `dac_buffer.spice` | the schematic netlist of the whole buffer |
 | `sizing_report.txt`, `model_points.csv` | the search's outcome, every candidate's worst figures, and the model at every point, level and resistor model |
@@ -126,6 +127,24 @@ The tiles take their sizes from `sizes.toml`. The sizer's run of
 | `pmos_pair` | input pair, 2 x pfet_g5v0d10v5 | 144 um | 2 um | 24 + 24 |
 | `pmos_mirror` | summing-stage sources, 1:1 pfet_g5v0d10v5 | 48 um | 2 um | 8 + 8 |
 
+Every res_xhigh_po of the buffer is a series string of one unit, 0.69 um wide, whose
+length the sizer picks once for the block: the longest at which every resistor is a
+whole number of units within 1% of its sized value. The sizer's own model takes each
+string as its units, each with its body and two heads. The buffer's schematic netlist
+writes each string as one body of the same value at the typical sheet, because 184
+unit instances made the benches about ten times slower and drove some operating
+points to false roots. The `resistors` tile places all units side by side in one row,
+with a dummy unit at each end whose heads run to the VSS ring, so LVS drops it.
+Neighbouring heads of a string are joined on li1, each string's two ends reach met2
+tracks above or below the row, and the p-tap ring is on VSS, the body terminal of
+every unit. The units, wanted and drawn values and the check's run are given in the
+report "Class-AB buffer: resistor strings".
+
+LVS does not compare resistor bodies, so `kudzu-sizer check-resistors` follows each
+schematic resistor as a string of units between its end nets in the extracted
+netlist. It fails on a different count of units in series, or on a unit whose width
+or length lies more than 1% from the schematic's.
+
 ## 5 gm/ID tables
 
 `kudzu-sizer tables build/tables` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at tt, ss
@@ -157,7 +176,7 @@ from the top of the VGS axis down to the first peak of gm/ID. The design charts 
 | `src/gmid/` | table sweeps, lookups and charts |
 | `src/sizing/` | design and limits files, device model, network solver, search, prediction |
 | `src/blocks/` | one module for each block (`dac_buffer`) |
-| `src/layout/` | geometry, placement, arrays, tiles and views |
+| `src/layout/` | geometry, placement, arrays, resistor strings, tiles, views and the resistor check |
 | `designs/` | design files |
 | `benches/` | ngspice testbenches and the table sweep deck |
 | `checks/` | decks of the project's own checks |
