@@ -88,7 +88,7 @@ fn gds_holds_cells_layers_and_port_labels() {
         ("output_nmos", vec!["OUT", "VSS", "la", "lb", "na", "nb", "sn1", "vabn"]),
     ];
     let views = buffer_views();
-    assert_eq!(views.len(), expected_ports.len() + 2, "the MOS tiles, bias and miller");
+    assert_eq!(views.len(), expected_ports.len() + 3, "the MOS tiles, bias, resistors and miller");
 
     for (name, ports) in expected_ports {
         let view = views.iter().find(|v| v.name == name).unwrap();
@@ -211,7 +211,7 @@ fn netlist_comes_from_the_device_list() {
 fn tile_devices_are_the_buffers_own() {
     let buffer = std::fs::read_to_string("tests/cases/sizes_tiles.toml").unwrap();
     let mut seen = BTreeSet::new();
-    for view in buffer_views().iter().filter(|v| v.name != "miller") {
+    for view in buffer_views().iter().filter(|v| !["miller", "resistors"].contains(&v.name.as_str())) {
         for line in view.spice.lines().filter(|l| l.starts_with('X')) {
             let name = &line[1..line.find(' ').unwrap()];
             assert!(seen.insert(name.to_string()), "{name} in two tiles");

@@ -9,6 +9,8 @@ pub mod netlist;
 pub mod miller;
 pub mod own_rules;
 pub mod placement;
+pub mod resistor_check;
+pub mod resistors;
 pub mod tiles;
 pub mod union;
 pub mod views;

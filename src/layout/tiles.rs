@@ -6,7 +6,7 @@ use std::fmt::Write;
 use std::fs;
 use std::path::Path;
 
-use crate::layout::{array, column, miller, views};
+use crate::layout::{array, column, miller, resistors, views};
 use crate::sizing::design::{self, Tile};
 
 pub struct TileViews {
@@ -64,6 +64,17 @@ pub fn build(tiles: &[Tile]) -> Result<Vec<TileViews>, String> {
                     spice: views::spice_subckt(&tile.name, &tile.ports, &devices),
                     placement,
                     area_um2: cell.area_um2(),
+                }
+            }
+            Tile::Resistors(tile) => {
+                let drawn = resistors::draw(tile)?;
+                TileViews {
+                    name: tile.name.clone(),
+                    gds: views::gds_bytes(&drawn.cell)?,
+                    lef: views::lef_text(&drawn.cell, &["VDD", resistors::RAIL])?,
+                    spice: resistors::spice(tile),
+                    placement: resistors::report(tile, &drawn),
+                    area_um2: drawn.cell.area_um2(),
                 }
             }
         });

@@ -4,6 +4,7 @@
 
 use std::collections::BTreeMap;
 
+use crate::kit::passives::{self, RESISTOR_MODEL};
 use crate::layout::netlist::{Instance, Subckt};
 
 // parameters that size a device; the rest (mult, junctions) the tiles leave out
@@ -11,6 +12,10 @@ const SIZES: [&str; 3] = ["w", "l", "m"];
 
 // one part in a million of the value, for numbers printed to 0.01 um
 const TOLERANCE: f64 = 1e-6;
+
+// A block resistor written as one body of its string's value has its length
+// printed to 0.1 nm, so the two values agree to about this.
+const STRING_TOLERANCE: f64 = 1e-5;
 
 fn size(instance: &Instance, key: &str) -> Option<f64> {
     match (key, instance.param(key)) {
@@ -23,10 +28,55 @@ fn same(a: f64, b: f64) -> bool {
     (a - b).abs() <= TOLERANCE * a.abs().max(b.abs())
 }
 
+// A tile draws a resistor R as units R_1 to R_n in series. Each string is
+// folded back into one instance named R with the string's ends, the unit's
+// width and the string's value at the typical sheet; a string that does not
+// run unbroken from R_1 to R_n is a fault.
+fn fold_strings(tile: &Subckt, faults: &mut Vec<String>) -> Subckt {
+    let mut kept = Vec::new();
+    let mut strings: BTreeMap<String, Vec<(u32, &Instance)>> = BTreeMap::new();
+    for instance in &tile.instances {
+        let unit = instance.model == RESISTOR_MODEL && instance.nets.len() == 3;
+        match instance.name.rsplit_once('_').and_then(|(stem, k)| k.parse::<u32>().ok().map(|k| (stem, k))) {
+            Some((stem, k)) if unit => strings.entry(stem.to_string()).or_default().push((k, instance)),
+            _ => kept.push(instance.clone()),
+        }
+    }
+    for (stem, mut units) in strings {
+        units.sort_by_key(|(k, _)| *k);
+        let numbered = units.iter().enumerate().all(|(i, (k, _))| *k as usize == i + 1);
+        let chained = units.windows(2).all(|pair| pair[0].1.nets[1] == pair[1].1.nets[0] && pair[0].1.nets[2] == pair[1].1.nets[2]);
+        let first = units[0].1;
+        let same = units.iter().all(|(_, u)| u.param("w") == first.param("w") && u.param("l") == first.param("l"));
+        if !(numbered && chained && same) {
+            faults.push(format!("{}: the units of {stem} are not one unbroken string of equal units", tile.name));
+            continue;
+        }
+        let last = units[units.len() - 1].1;
+        let (Some(w), Some(l)) = (first.param("w"), first.param("l")) else {
+            faults.push(format!("{}: the units of {stem} carry no W or L", tile.name));
+            continue;
+        };
+        let mut params = BTreeMap::new();
+        params.insert("w".to_string(), w);
+        params.insert("ohms".to_string(), units.len() as f64 * passives::resistance(passives::SHEET, w, l));
+        kept.push(Instance {
+            name: stem,
+            nets: vec![first.nets[0].clone(), last.nets[1].clone(), first.nets[2].clone()],
+            model: first.model.clone(),
+            params,
+            line: first.line,
+        });
+    }
+    Subckt { name: tile.name.clone(), ports: tile.ports.clone(), instances: kept }
+}
+
 // Every difference between the block and the union of its tiles; empty when
 // each device of the block sits in exactly one tile with its model, nets and size.
 pub fn compare(block: &Subckt, tiles: &[Subckt]) -> Vec<String> {
     let mut faults = Vec::new();
+    let folded: Vec<Subckt> = tiles.iter().map(|t| fold_strings(t, &mut faults)).collect();
+    let tiles = &folded[..];
     if block.instances.is_empty() {
         faults.push(format!("{}: the block has no device", block.name));
     }
@@ -57,6 +107,17 @@ pub fn compare(block: &Subckt, tiles: &[Subckt]) -> Vec<String> {
         }
         if drawn.nets != device.nets {
             faults.push(format!("{tile}: device {} has nets {} in the tile and {} in the block", device.name, drawn.nets.join(" "), device.nets.join(" ")));
+        }
+        if drawn.param("ohms").is_some() {
+            let value = device.param("w").zip(device.param("l")).map(|(w, l)| passives::resistance(passives::SHEET, w, l));
+            let (a, b) = (drawn.param("ohms").unwrap(), value.unwrap_or(f64::NAN));
+            if !((a - b).abs() <= STRING_TOLERANCE * a.abs().max(b.abs())) {
+                faults.push(format!("{tile}: resistor {} is {a:.1} ohm as drawn and {b:.1} ohm in the block", device.name));
+            }
+            if drawn.param("w") != device.param("w") {
+                faults.push(format!("{tile}: resistor {} has units {:?} um wide and a body {:?} um wide in the block", device.name, drawn.param("w"), device.param("w")));
+            }
+            continue;
         }
         for key in SIZES {
             match (size(drawn, key), size(device, key)) {
@@ -144,6 +205,36 @@ Xr1 A B VSS res W=0.69 L=10
         let past = tiles(".subckt r A\nXr1 A A VSS res W=1 L=100.0002\n.ends\n");
         assert!(compare(&block, &inside).is_empty());
         assert_eq!(compare(&block, &past).len(), 1);
+    }
+
+    // rb as three units of 10 um against one body of the string's value
+    fn string_block(units: u32) -> Subckt {
+        let value = units as f64 * passives::resistance(passives::SHEET, 0.69, 10.0);
+        let body = (value - 2.0 * passives::head(0.69)) * passives::effective_width(0.69) / passives::SHEET + passives::LENGTH_LOSS;
+        one(&format!(".subckt b A B VSS\nXrb A B VSS {RESISTOR_MODEL} W=0.69 L={body:.4}\n.ends\n"))
+    }
+
+    fn string_tile(lines: &[&str]) -> Vec<Subckt> {
+        let body: Vec<String> = lines.iter().map(|l| format!("{l} {RESISTOR_MODEL} W=0.69 L=10")).collect();
+        tiles(&format!(".subckt r A B VSS\n{}\n.ends\n", body.join("\n")))
+    }
+
+    #[test]
+    fn resistor_strings_fold_into_their_resistor() {
+        let three = ["Xrb_1 A rb_1 VSS", "Xrb_2 rb_1 rb_2 VSS", "Xrb_3 rb_2 B VSS"];
+        assert_eq!(compare(&string_block(3), &string_tile(&three)), Vec::<String>::new());
+
+        let short = compare(&string_block(3), &string_tile(&three[..2]));
+        assert!(short.len() == 2 && short.iter().any(|f| f.contains("ohm as drawn")), "{short:?}");
+        let long = compare(&string_block(2), &string_tile(&three));
+        assert!(long.iter().any(|f| f.contains("ohm as drawn")), "{long:?}");
+
+        let broken = compare(&string_block(3), &string_tile(&["Xrb_1 A rb_1 VSS", "Xrb_2 rb_9 rb_2 VSS", "Xrb_3 rb_2 B VSS"]));
+        assert!(broken.iter().any(|f| f.contains("not one unbroken string")), "{broken:?}");
+
+        let wide = tiles(&format!(".subckt r A B VSS\nXrb_1 A rb_1 VSS {RESISTOR_MODEL} W=1.41 L=10\nXrb_2 rb_1 rb_2 VSS {RESISTOR_MODEL} W=0.69 L=10\nXrb_3 rb_2 B VSS {RESISTOR_MODEL} W=0.69 L=10\n.ends\n"));
+        let faults = compare(&string_block(3), &wide);
+        assert!(faults.iter().any(|f| f.contains("not one unbroken string of equal units")), "{faults:?}");
     }
 
     #[test]

@@ -6,7 +6,7 @@ use serde::Deserialize;
 use std::path::Path;
 
 use crate::kit::devices::{MIN_LENGTH_NM, MIN_WIDTH_NM};
-use crate::kit::passives::CAPACITOR_SHORT_NAME;
+use crate::kit::passives::{self, CAPACITOR_SHORT_NAME};
 use crate::kit::{rule, Polarity};
 use crate::layout::placement::{self, GroupKind, Member};
 use crate::sizing::inputs::{plain_name, Source};
@@ -171,6 +171,20 @@ pub struct SizedPassive {
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+pub struct SizedResistor {
+    pub name: String,
+    pub role: String,
+    pub model: String,
+    pub nets: Vec<String>,
+    pub w_um: f64,
+    pub unit_l_um: f64,
+    pub units: u32,
+    pub value: f64,
+    pub wanted: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct SizedTile {
     pub name: String,
     pub kind: String,
@@ -182,7 +196,7 @@ pub struct SizedTile {
 pub struct Sizes {
     pub finger_width_um: f64,
     pub device: Vec<SizedDevice>,
-    pub resistor: Vec<SizedPassive>,
+    pub resistor: Vec<SizedResistor>,
     pub capacitor: Vec<SizedPassive>,
     pub tile: Vec<SizedTile>,
 }
@@ -233,6 +247,22 @@ pub struct PlateTile {
     pub plates: Vec<Plate>,
 }
 
+// One resistor of a resistor tile, as a string of units between its ends
+#[derive(Clone, Debug, PartialEq)]
+pub struct UnitString {
+    pub name: String,
+    pub ends: [String; 2],
+    pub units: u32,
+}
+
+#[derive(Clone, Debug)]
+pub struct ResistorTile {
+    pub name: String,
+    pub width_nm: i64,
+    pub unit_length_nm: i64,
+    pub strings: Vec<UnitString>,
+}
+
 // Bias devices of several lengths and both polarities: one loose array for
 // each model and length, stacked beside a routing channel
 #[derive(Clone, Debug)]
@@ -248,6 +278,7 @@ pub enum Tile {
     Array(ArrayTile),
     Miller(PlateTile),
     Bias(BiasTile),
+    Resistors(ResistorTile),
 }
 
 impl Tile {
@@ -256,6 +287,7 @@ impl Tile {
             Tile::Array(tile) => &tile.name,
             Tile::Miller(tile) => &tile.name,
             Tile::Bias(tile) => &tile.name,
+            Tile::Resistors(tile) => &tile.name,
         }
     }
 }
@@ -290,6 +322,10 @@ pub fn load_tiles(path: &Path) -> Result<Vec<Tile>, DesignError> {
         }
         if tile.kind == "miller" {
             tiles.push(Tile::Miller(plate_tile(&source, &sizes, index)?));
+            continue;
+        }
+        if tile.kind == "resistors" {
+            tiles.push(Tile::Resistors(resistor_tile(&source, &sizes, index)?));
             continue;
         }
         let mut members = Vec::new();
@@ -412,9 +448,8 @@ fn bias_tile(source: &Source, sizes: &Sizes, index: usize, members: &[(usize, &S
     for device in sizes.device.iter().filter(|d| !inside.contains(&d.name.as_str())) {
         outside.extend(device.nets.iter().map(|n| n.as_str()));
     }
-    for passive in sizes.resistor.iter().chain(&sizes.capacitor) {
-        outside.extend(passive.nets.iter().map(|n| n.as_str()));
-    }
+    let passive_nets = sizes.resistor.iter().flat_map(|r| &r.nets).chain(sizes.capacitor.iter().flat_map(|c| &c.nets));
+    outside.extend(passive_nets.map(|n| n.as_str()));
     let mut ports: Vec<String> = Vec::new();
     for net in ["VDD", "VSS"].into_iter().chain(members.iter().flat_map(|(_, d)| d.nets.iter().map(|n| n.as_str()))) {
         if outside.contains(&net) && !ports.iter().any(|p| p == net) {
@@ -470,4 +505,56 @@ fn plate_tile(source: &Source, sizes: &Sizes, index: usize) -> Result<PlateTile,
         return Err(tile_error("devices", format!("the top plates share a net ({} and {})", first[0], second[0])));
     }
     Ok(PlateTile { name: tile.name.clone(), plates })
+}
+
+fn resistor_tile(source: &Source, sizes: &Sizes, index: usize) -> Result<ResistorTile, DesignError> {
+    let tile = &sizes.tile[index];
+    let tile_error = |key: &str, message: String| source.entry_error("tile", index, &tile.name, key, message);
+    if tile.devices.is_empty() {
+        return Err(tile_error("devices", "a resistor tile holds one or more resistors".into()));
+    }
+    let mut strings = Vec::new();
+    let mut unit: Option<(i64, i64, &str)> = None;
+    for name in &tile.devices {
+        let (r, resistor) = sizes
+            .resistor
+            .iter()
+            .enumerate()
+            .find(|(_, r)| &r.name == name)
+            .ok_or_else(|| tile_error("devices", format!("no resistor '{name}'")))?;
+        let fail = |key: &str, message: String| source.entry_error("resistor", r, name, key, message);
+        if !plain_name(name) {
+            return Err(fail("name", "a resistor name is a letter followed by letters, digits and underscores".into()));
+        }
+        if resistor.model != "res_xhigh_po" {
+            return Err(fail("model", format!("'{}' is not res_xhigh_po", resistor.model)));
+        }
+        let ends: [String; 2] = resistor
+            .nets
+            .clone()
+            .try_into()
+            .map_err(|_| fail("nets", "a resistor has two nets".into()))?;
+        if ends.iter().any(|n| !plain_name(n)) || ends[0] == ends[1] {
+            return Err(fail("nets", format!("{ends:?} are not two different net names")));
+        }
+        let width = to_grid(resistor.w_um)
+            .filter(|_| passives::is_fixed_width(resistor.w_um))
+            .ok_or_else(|| fail("w_um", format!("{} um is not one of the kit's res_xhigh_po widths", resistor.w_um)))?;
+        let length = to_grid(resistor.unit_l_um)
+            .filter(|l| *l > 0)
+            .ok_or_else(|| fail("unit_l_um", format!("{} um is not a positive length on the 5 nm grid", resistor.unit_l_um)))?;
+        if resistor.units == 0 {
+            return Err(fail("units", "a resistor has one or more units".into()));
+        }
+        match unit {
+            None => unit = Some((width, length, name)),
+            Some((w, l, first)) if (w, l) != (width, length) => {
+                return Err(fail("unit_l_um", format!("its unit differs from that of '{first}'; a tile's resistors share one unit")));
+            }
+            _ => {}
+        }
+        strings.push(UnitString { name: name.clone(), ends, units: resistor.units });
+    }
+    let (width_nm, unit_length_nm, _) = unit.unwrap();
+    Ok(ResistorTile { name: tile.name.clone(), width_nm, unit_length_nm, strings })
 }

@@ -400,58 +400,70 @@ fingers = 18
 nets    = ["OUT", "nb", "VSS", "VSS"]
 
 [[resistor]]
-name  = "rb"
-role  = "reference"
-model = "res_xhigh_po"
-nets  = ["nr", "VSS"]
-w_um  = 0.69
-l_um  = 173.3
-value = 546670.3
+name      = "rb"
+role      = "reference"
+model     = "res_xhigh_po"
+nets      = ["nr", "VSS"]
+w_um      = 0.69
+unit_l_um = 13.345
+units     = 13
+value     = 547237.5
+wanted    = 546670.3
 
 [[resistor]]
-name  = "rsu"
-role  = "startup"
-model = "res_xhigh_po"
-nets  = ["VDD", "ns"]
-w_um  = 0.35
-l_um  = 406.76
-value = 3000000.0
+name      = "rsu"
+role      = "startup"
+model     = "res_xhigh_po"
+nets      = ["VDD", "ns"]
+w_um      = 0.69
+unit_l_um = 13.345
+units     = 71
+value     = 2988758.5
+wanted    = 3000000.0
 
 [[resistor]]
-name  = "rcn"
-role  = "cascode_bias"
-model = "res_xhigh_po"
-nets  = ["ncr", "VSS"]
-w_um  = 0.69
-l_um  = 94.22
-value = 297227.8
+name      = "rcn"
+role      = "cascode_bias"
+model     = "res_xhigh_po"
+nets      = ["ncr", "VSS"]
+w_um      = 0.69
+unit_l_um = 13.345
+units     = 7
+value     = 294666.3
+wanted    = 297227.9
 
 [[resistor]]
-name  = "rcp"
-role  = "cascode_bias"
-model = "res_xhigh_po"
-nets  = ["VDD", "pcr"]
-w_um  = 0.69
-l_um  = 105.72
-value = 333503.2
+name      = "rcp"
+role      = "cascode_bias"
+model     = "res_xhigh_po"
+nets      = ["VDD", "pcr"]
+w_um      = 0.69
+unit_l_um = 13.345
+units     = 8
+value     = 336761.5
+wanted    = 333503.3
 
 [[resistor]]
-name  = "rv1"
-role  = "switch_reference"
-model = "res_xhigh_po"
-nets  = ["VDD", "vref"]
-w_um  = 0.35
-l_um  = 258.71
-value = 1908000.0
+name      = "rv1"
+role      = "switch_reference"
+model     = "res_xhigh_po"
+nets      = ["VDD", "vref"]
+w_um      = 0.69
+unit_l_um = 13.345
+units     = 45
+value     = 1894283.5
+wanted    = 1908000.0
 
 [[resistor]]
-name  = "rv2"
-role  = "switch_reference"
-model = "res_xhigh_po"
-nets  = ["vref", "VSS"]
-w_um  = 0.35
-l_um  = 229.42
-value = 1692000.0
+name      = "rv2"
+role      = "switch_reference"
+model     = "res_xhigh_po"
+nets      = ["vref", "VSS"]
+w_um      = 0.69
+unit_l_um = 13.345
+units     = 40
+value     = 1683807.6
+wanted    = 1692000.0
 
 [[capacitor]]
 name  = "ccp"
@@ -467,9 +479,9 @@ name  = "ccn"
 role  = "miller_n"
 model = "cap_mim_m3_1"
 nets  = ["fn2", "OUT"]
-w_um  = 34.76
-l_um  = 34.76
-value = 2.4165e-12
+w_um  = 34.74
+l_um  = 34.74
+value = 2.4137e-12
 
 [[tile]]
 name    = "nmos_pair"
@@ -510,6 +522,11 @@ devices = ["mop", "msp1", "msp2", "mab1", "mfp"]
 name    = "output_nmos"
 kind    = "ratio"
 devices = ["mon", "msn1", "msn2", "mab2", "mfn"]
+
+[[tile]]
+name    = "resistors"
+kind    = "resistors"
+devices = ["rb", "rcn", "rcp", "rsu", "rv1", "rv2"]
 
 [[tile]]
 name    = "miller"
