@@ -7,7 +7,7 @@ use std::fs;
 use std::path::Path;
 
 use crate::layout::geometry::Cell;
-use crate::layout::{array, column, miller, top, views};
+use crate::layout::{array, column, miller, resistors, top, views};
 use crate::sizing::design::{self, Tile};
 
 pub struct TileViews {
@@ -69,6 +69,18 @@ pub fn build(tiles: &[Tile]) -> Result<Vec<TileViews>, String> {
                     placement,
                     area_um2: cell.area_um2(),
                     cell,
+                }
+            }
+            Tile::Resistors(tile) => {
+                let drawn = resistors::draw(tile)?;
+                TileViews {
+                    name: tile.name.clone(),
+                    gds: views::gds_bytes(&drawn.cell)?,
+                    lef: views::lef_text(&drawn.cell, &["VDD", resistors::RAIL])?,
+                    spice: resistors::spice(tile),
+                    placement: resistors::report(tile, &drawn),
+                    area_um2: drawn.cell.area_um2(),
+                    cell: drawn.cell,
                 }
             }
         });

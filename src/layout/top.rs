@@ -65,8 +65,6 @@ pub struct Top {
     pub channel: Rect,
     // the guard ring's tap, outside and inside edges
     pub ring: Option<(Rect, Rect)>,
-    // floorplan tiles missing from the drawn set
-    pub missing: Vec<String>,
 }
 
 // ----------------------------------------------------------------------------
@@ -83,13 +81,10 @@ pub fn build(tiles: &[Cell]) -> Result<Top, String> {
             return Err(format!("{NAME}: tile {} is given twice", tile.name));
         }
     }
-    for name in LOCAL_TILES {
-        if !by_name.contains_key(name) {
-            return Err(format!("{NAME}: tile {name}, which holds {LOCAL_NET}, is missing"));
-        }
+    if let Some(name) = COLUMN.iter().find(|n| !by_name.contains_key(*n)) {
+        return Err(format!("{NAME}: tile {name} is missing"));
     }
-    let missing: Vec<String> = COLUMN.iter().filter(|n| !by_name.contains_key(*n)).map(|n| n.to_string()).collect();
-    let order: Vec<&str> = COLUMN.iter().copied().filter(|n| by_name.contains_key(n)).collect();
+    let order = COLUMN;
 
     // the local group in one run, its end tiles turned toward it
     let group: Vec<usize> = order.iter().enumerate().filter(|(_, n)| LOCAL_TILES.contains(n)).map(|(k, _)| k).collect();
@@ -182,7 +177,7 @@ pub fn build(tiles: &[Cell]) -> Result<Top, String> {
     let tracks = built.tracks.iter().map(|t| Track { net: t.net.clone(), rect: t.rect.moved(dx, dy) }).collect();
     let ring = ring.map(|(outer, inner)| (outer.moved(dx, dy), inner.moved(dx, dy)));
 
-    let top = Top { cell, placed, tracks, local: local.moved(dx, dy), channel: channel.moved(dx, dy), ring, missing };
+    let top = Top { cell, placed, tracks, local: local.moved(dx, dy), channel: channel.moved(dx, dy), ring };
     let faults = check_routing(&top.cell, &top.all_pins());
     if !faults.is_empty() {
         return Err(format!("{NAME}: routing faults:\n  {}", faults.join("\n  ")));
@@ -363,9 +358,6 @@ pub fn report(top: &Top) -> String {
     if let Some((outer, inner)) = top.ring {
         writeln!(text, "guard ring outside {:.3} by {:.3} um, inside {:.3} by {:.3} um", um(outer.width()), um(outer.height()), um(inner.width()), um(inner.height())).unwrap();
     }
-    for name in &top.missing {
-        writeln!(text, "tile {name} is not in the sizing database and is left out").unwrap();
-    }
     writeln!(text, "\ntile            x um      y um      width     height    turned").unwrap();
     for p in &top.placed {
         let r = p.boundary;
@@ -434,7 +426,6 @@ mod tests {
         let mut wanted = given.clone();
         wanted.sort();
         assert_eq!(names, wanted);
-        assert_eq!(top.missing, vec!["resistors"]);
 
         for (i, a) in top.placed.iter().enumerate() {
             for b in &top.placed[i + 1..] {
@@ -447,9 +438,8 @@ mod tests {
     #[test]
     fn placed_tiles_keep_their_size_and_order() {
         let top = top();
-        let order: Vec<&str> = COLUMN.iter().copied().filter(|n| *n != "resistors").collect();
         let placed: Vec<&str> = top.placed.iter().map(|p| p.name.as_str()).collect();
-        assert_eq!(placed, order);
+        assert_eq!(placed, COLUMN);
         for (p, below) in top.placed.iter().skip(1).zip(&top.placed) {
             assert!(p.boundary.y0 >= below.boundary.y1, "{} sits below {}", p.name, below.name);
         }
@@ -587,7 +577,9 @@ mod tests {
             assert!(own_rules::covered(&side.grow(rule::HVI_AROUND_DIFF), &rects(&top.cell, Layer::Hvi)));
         }
         let contacts: Vec<Rect> = rects(&top.cell, Layer::Licon).into_iter().filter(|r| taps.iter().any(|t| t.grow(-rule::TAP_AROUND_LICON).contains(r))).collect();
-        assert!(contacts.len() > 2 * (outer.width() + outer.height()) as usize / RING_LICON_PITCH as usize - 8);
+        // each side loses less than one contact pitch to rounding
+        let centre_line = 2 * (outer.width() + outer.height() - 2 * RING);
+        assert!(contacts.len() as i64 >= centre_line / RING_LICON_PITCH - 4, "{} contacts", contacts.len());
         for (i, a) in contacts.iter().enumerate() {
             for b in &contacts[i + 1..] {
                 assert!(own_rules::gap(a, b) >= rule::LICON_SPACE as f64, "{a:?} {b:?}");
@@ -637,8 +629,10 @@ mod tests {
         doubled.push(doubled[0].clone());
         assert!(build(&doubled).unwrap_err().contains("given twice"));
 
-        let without: Vec<Cell> = tile_cells().iter().filter(|c| c.name != "pmos_cascodes").cloned().collect();
-        assert!(build(&without).unwrap_err().contains("pmos_cascodes, which holds fp2, is missing"));
+        for name in ["pmos_cascodes", "resistors"] {
+            let without: Vec<Cell> = tile_cells().iter().filter(|c| c.name != name).cloned().collect();
+            assert!(build(&without).unwrap_err().contains(&format!("tile {name} is missing")));
+        }
 
         let mut no_fp2 = tile_cells().clone();
         no_fp2.iter_mut().find(|c| c.name == "nmos_pair").unwrap().pins.retain(|p| p.net != LOCAL_NET);
