@@ -20,6 +20,8 @@ pub struct Track {
 pub struct Column {
     pub cell: Cell,
     pub tracks: Vec<Track>,
+    // met2 from each pin to its track, and landing pads
+    pub runs: Vec<Track>,
     // lower left corner of each given cell's boundary, in column order
     pub origins: Vec<(i64, i64)>,
     pub channel_width: i64,
@@ -311,6 +313,7 @@ pub fn stack_with<S: AsRef<str>>(name: &str, cells: &[Cell], ports: &[S], wide: 
     for (_, rect) in &metal {
         out.add(Layer::Met2, *rect);
     }
+    let runs: Vec<Track> = metal.iter().map(|(net, rect)| Track { net: net.to_string(), rect: *rect }).collect();
 
     // tracks, one row of via2 per landing unless landings overlap
     let mut tracks = Vec::new();
@@ -353,7 +356,7 @@ pub fn stack_with<S: AsRef<str>>(name: &str, cells: &[Cell], ports: &[S], wide: 
     out.boundary = outline;
 
     let origins = placed.iter().map(|c| (c.boundary.x0, c.boundary.y0)).collect();
-    Ok(Column { cell: out, tracks, origins, channel_width: width })
+    Ok(Column { cell: out, tracks, runs, origins, channel_width: width })
 }
 
 #[cfg(test)]
