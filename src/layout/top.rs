@@ -261,7 +261,7 @@ pub fn build(tiles: &[Cell]) -> Result<Top, String> {
     // stands open
     cell.boundary = hull(&cell);
     cell.add(Layer::Hvi, cell.boundary);
-    let ring = guard_ring(&mut cell, &tie);
+    let ring: Option<(Rect, Rect)> = guard_ring(&mut cell, &tie);
 
     // origin at the boundary's lower left corner
     let (dx, dy) = (-cell.boundary.x0, -cell.boundary.y0);

@@ -209,18 +209,24 @@ or length lies more than 1% from the schematic's.
 
 The top cell `dac_buffer` is one flat cell written next to the tiles
 (`dac_buffer.gds`, `dac_buffer.lef` and the floorplan report
-`dac_buffer.placement.txt`). Its schematic is the sizer's `dac_buffer.spice`. Every
-tile stands in one column, left edges on a met3 routing channel, in the order below
+`dac_buffer.placement.txt`). Its schematic is the sizer's `dac_buffer.spice`. The
+tiles stand in one column, left edges on a met3 routing channel, in the order below
 from the bottom.
 
 | Place | Tile | Note |
 | --- | --- | --- |
 | 1 | `bias` | slow bias nets only |
-| 2 | `resistors` | next to the bias that uses nr, ns and vref |
-| 3 to 5 | `pmos_pair`, `nmos_sources`, `nmos_cascodes` | fn1 and fn2 short |
-| 6 | `miller` | turned over, so ccn and fn2 face the NMOS cascodes and ccp faces the fp2 group |
-| 7 to 9 | `nmos_pair`, `pmos_cascodes`, `pmos_sources` | the fp2 group with the Miller tile |
-| 10, 11 | `output_pmos`, `output_nmos` | na, nb and OUT |
+| 2 to 4 | `pmos_pair`, `nmos_sources`, `nmos_cascodes` | fn1 and fn2 short |
+| 5 | `miller` | turned over, so ccn and fn2 face the NMOS cascodes and ccp faces the fp2 group |
+| 6 to 8 | `nmos_pair`, `pmos_cascodes`, `pmos_sources` | the fp2 group with the Miller tile |
+| 9, 10 | `output_pmos`, `output_nmos` | na, nb and OUT |
+
+The `resistors` tile is one row of units about 225 um long, three times the width of
+the widest other tile, so in the column it would more than double the block's area.
+It is turned a quarter with its pins down and stands beside the tiles of places 2 to
+6, on a 6 um met2 corridor between the bias and the PMOS pair. Each of its pins drops
+into the corridor and runs left on a met2 run of its own to a pin at the column edge,
+the pin farthest right on the lowest run, so no run crosses a drop.
 
 The channel holds one vertical met3 track for each net that two or more tiles share
 and for each port, and every pin reaches its track on met2 through a via2. VDD and VSS
@@ -231,12 +237,14 @@ cascode source fp2 has no channel track, because each 0.1 pF on it costs more th
 fp2 pins through a via2 each.
 
 An outer P+ tap ring, 0.6 um wide on li1 and met1 with licon and mcon along its
-middle, stands 2 um outside every other shape, under one hvi that covers the block. A
-met1 spur, a via and a met2 run tie it to the VSS run where VSS leaves the channel.
-The ports are labelled on metal in the top cell: INP, INN and OUT on met2 at the
-channel's left edge, VDD and VSS along their whole met3 tracks. The LEF is CLASS
-BLOCK with each pin on its own metal and every other shape of met2, met3 and met4
-under OBS, with li1 and met1 blocked whole.
+middle, stands 2 um outside every other shape. One hvi covers the tiles and the
+channel, and a second the ring. A met1 spur, a via and a met2 run tie the ring to the
+VSS run where VSS leaves the channel. The ports are labelled on metal in the top cell:
+INP, INN and OUT on met2 at the channel's left edge, VDD and VSS along their whole
+met3 tracks. The LEF is CLASS BLOCK with each pin on its own metal and every other
+shape of met2, met3 and met4 under OBS, with li1 and met1 blocked whole. The sizes,
+route lengths, wiring capacitance and sign-off verdicts are given in the report
+"Class-AB buffer: top cell".
 
 ## 5 gm/ID tables
 
