@@ -181,6 +181,26 @@ fn tile_keeps_the_unchecked_rules() {
 }
 
 #[test]
+fn buffer_strings_fold_into_the_column() {
+    let tiles = design::load_tiles(Path::new("tests/cases/sizes_resistors_folded.toml")).unwrap();
+    let design::Tile::Resistors(tile) = &tiles[0] else { panic!("no resistor tile") };
+    let drawn = resistors::draw(tile).unwrap();
+    let rows = &drawn.array.rows;
+    assert_eq!((rows.len(), rows[0].len()), (4, 49));
+    assert!(drawn.cell.boundary.width() <= resistors::WIDEST, "{}", drawn.cell.boundary.width());
+    for row in rows {
+        assert_eq!((row[0], row[row.len() - 1]), (resistors::Slot::Dummy, resistors::Slot::Dummy));
+    }
+    let units = rows.iter().flatten().filter(|s| **s != resistors::Slot::Dummy).count();
+    assert_eq!(units, 184);
+    assert_eq!(drawn.array.turns.len(), 3);
+    let pins: BTreeSet<&str> = drawn.cell.pins.iter().map(|p| p.net.as_str()).collect();
+    assert_eq!(pins, BTreeSet::from(["nr", "ncr", "VDD", "pcr", "ns", "vref", "VSS"]));
+    assert!(drawn.cell.pins.iter().all(|p| p.rect.x0 == drawn.cell.boundary.x0));
+    assert_eq!(own_rules::check(&drawn.cell), Vec::<String>::new());
+}
+
+#[test]
 fn bad_resistor_tiles_are_refused() {
     let error = |case: &str| design::load_tiles(Path::new(&format!("tests/cases/{case}.toml"))).unwrap_err().to_string();
     let mixed = error("sizes_resistors_mixed_units");

@@ -193,12 +193,15 @@ whole number of units within 1% of its sized value. The sizer's own model takes 
 string as its units, each with its body and two heads. The buffer's schematic netlist
 writes each string as one body of the same value at the typical sheet, because 184
 unit instances made the benches about ten times slower and drove some operating
-points to false roots. The `resistors` tile places all units side by side in one row,
-with a dummy unit at each end whose heads run to the VSS ring, so LVS drops it.
-Neighbouring heads of a string are joined on li1, each string's two ends reach met2
-tracks above or below the row, and the p-tap ring is on VSS, the body terminal of
-every unit. The units, wanted and drawn values and the check's run are given in the
-report "Class-AB buffer: resistor strings".
+points to false roots. The `resistors` tile folds the units into the fewest rows that
+keep it within 72 um, the width of the column of tiles (output_pmos is 69.5 um wide),
+and draws the buffer's 184 units in four rows of 47, 64.85 by 79.7 um. Each row has a
+dummy unit at both ends, whose heads run to the VSS ring, so LVS drops it. Neighbouring
+heads of a string are joined on li1, and a string turns into the next row through an li1
+jumper at the row end, which is why a folded row holds an odd count of units. Each
+string's two ends reach met2 tracks in the channels between the rows, and the p-tap
+ring is on VSS, the body terminal of every unit. The rows, the units, wanted and drawn
+values and the check's run are given in the report "Class-AB buffer: resistor strings".
 
 LVS does not compare resistor bodies, so `kudzu-sizer check-resistors` follows each
 schematic resistor as a string of units between its end nets in the extracted

@@ -48,28 +48,58 @@ one body and the string differ by less than 0.07%. Section 6 gives the reason.
 
 ## 3 Tile
 
-The tile `resistors` places 186 units side by side in one row: a dummy unit, the
-strings in the order rb, rcn, rcp, rsu, rv1, rv2, and a dummy unit. Each string runs as
-a serpentine from the top of its first unit, with neighbouring heads joined on li1.
-Both heads of each dummy, and every string end on VSS, run on li1 into the p-tap ring,
-which is on VSS, the body terminal of every unit. Every other end reaches a met2 track
-above or below the row, and each net's tracks meet on a met1 strap beside the row and
-leave the tile as a met2 pin on its left edge. The unit's layers (poly, the
-poly-resistor marker 66/13, urpm 79/20, psdm, npc, licon and li1) follow the kit's rules
-as Magic's technology file reads them: Magic extracts the region of urpm, marker, poly
-and npc as sky130_fd_pr__res_xhigh_po_0p69, with the length of the marker.
+The top cell stacks every tile in one column about as wide as output_pmos (69.5 um), so
+the tile `resistors` folds its units into rows. It takes the fewest rows that keep its
+outline within 72 um, with a dummy unit at both ends of every row. A folded row holds an
+odd count of units, for the reason given below, so the 184 units take four rows of 47
+between their dummies, 49 slots to a row. The four slots left over at the end of the top
+row are dummies as well. Table 3 gives the rows, numbered from 0 at the bottom as in the
+placement report.
 
-The tile was checked with `signoff run signoff/dac_buffer.toml --only drc,lvs,pex,lef`.
-Table 3 gives the outcome for the tile.
+| Row | Direction | Units | Dummies |
+| --- | --- | --- | --- |
+| 0 | left to right | rb 13, rcn 7, rcp 8, rsu 19 | 2 |
+| 1 | right to left | rsu 47 | 2 |
+| 2 | left to right | rsu 5, rv1 42 | 2 |
+| 3 | right to left | rv1 3, rv2 40 | 6 |
 
-| Check | Outcome |
-| --- | --- |
-| Size | 225.14 by 25.505 um, 5742.2 um2 |
-| drc | pass: no violation in the KLayout deck or in Magic's full rules |
-| lvs | pass: 184 devices and 7 ports match, the two dummies dropped |
-| pex | pass: 188.4 fF of wiring |
-| lef | pass: 7 pins, no metal outside a pin or OBS |
-| Own rules | no fault (urpm 0.2 um, psdm 0.11 um and npc 0.095 um around every unit's poly, rules rpm.3 to rpm.5, which neither deck measures on res_xhigh_po) |
+The strings follow each other in the order rb, rcn, rcp, rsu, rv1, rv2. Each unit is
+entered where the one before it was left, so along a row the units are entered in turn
+at the bottom head and at the top head, and neighbouring heads are joined on li1. A
+string turns into the next row at the row end, inside the end dummy, through an li1
+jumper from the top head of its last unit to the bottom head of the unit above. The last
+unit of a row leaves by its top head only when the row holds an odd count, which is why
+the count is odd. rsu turns twice and rv1 once.
+
+Both heads of every dummy run sideways on li1 into the nearer side of the p-tap ring,
+and the spare dummies of the top row run through the end dummy beside them. The ring is
+on VSS, the body terminal of every unit. A string end on VSS under the bottom row or over
+the top row runs on li1 straight into the ring. Every other end reaches a met2 track in
+the channel below or above its row, one track to a net in each channel. A VSS track
+between rows ends on the left side of the ring. The tracks of every other net meet on a
+met1 strap left of the array and leave the tile as a met2 pin on its left edge. Ends of
+two nets in one column that reach the same channel from both rows would need crossing
+risers, and the compiler refuses such a tile; the buffer's strings have none. The rows
+hold no diffusion, so the latch-up rules LU.2 and LU.3 ask for no tap strip between
+them, and no resistor rule asks for one.
+
+The unit's layers (poly, the poly-resistor marker 66/13, urpm 79/20, psdm, npc, licon
+and li1) follow the kit's rules as Magic's technology file reads them: Magic extracts the
+region of urpm, marker, poly and npc as sky130_fd_pr__res_xhigh_po_0p69, with the length
+of the marker. One urpm and one npc shape cover the four rows.
+
+The tile was checked with `signoff run signoff/dac_buffer.toml --only drc,lvs,pex,lef
+-j 2`, in which every other tile passed as well. Table 4 gives the outcome for the tile,
+with the single row of 186 slots it replaces.
+
+| Check | Outcome | One row |
+| --- | --- | --- |
+| Size | 64.85 by 79.7 um, 5168.5 um2 | 225.14 by 25.505 um, 5742.2 um2 |
+| drc | pass: no violation in the KLayout deck or in Magic's full rules | pass |
+| lvs | pass: 184 devices and 7 ports match, the 12 dummies dropped | pass, 2 dummies |
+| pex | pass: 148.4 fF of wiring | 188.4 fF |
+| lef | pass: 7 pins, no metal outside a pin or OBS | pass |
+| Own rules | no fault (urpm 0.2 um, psdm 0.11 um and npc 0.095 um around every unit's poly, rules rpm.3 to rpm.5, which neither deck measures on res_xhigh_po) | no fault |
 
 ## 4 Resistor check
 
@@ -79,7 +109,7 @@ with `signoff extract signoff/dac_buffer.toml resistors` and runs
 build/dac_buffer/resistors.spice`. The check follows each schematic resistor as a string
 of units between its two end nets, through nodes that join exactly two units, and fails
 when the units in series differ at all or when any unit's width or length lies more
-than 1% from the schematic's. Table 4 gives what it printed for this tile.
+than 1% from the schematic's. Table 5 gives what it printed for this tile.
 
 | Resistor | Ends | Units | W (um) | L (um) | Schematic |
 | --- | --- | --- | --- | --- | --- |
@@ -90,8 +120,8 @@ than 1% from the schematic's. Table 4 gives what it printed for this tile.
 | rv1 | VDD - vref | 45 | 0.690 | 13.345 | 45 of 0.690 x 13.345 um |
 | rv2 | vref - VSS | 40 | 0.690 | 13.345 | 40 of 0.690 x 13.345 um |
 
-It also counted 2 dummy units with both ends on one net. The cargo tests run the check
-on hand-written extractions of a three-string tile. Table 5 lists the cases and one run
+It also counted 12 dummy units with both ends on one net. The cargo tests run the check
+on hand-written extractions of a three-string tile. Table 6 lists the cases and one run
 on the real tile, whose marker on the fifth unit of rb was lengthened by 0.2 um in a copy
 of the GDS and extracted again.
 
@@ -105,7 +135,7 @@ of the GDS and extracted again.
 | missing file | fails: cannot read |
 | a length of 13.3.45 | fails, naming the file and line |
 | rc in the schematic with no string | fails: no string of units between VDD and y |
-| real tile, one marker 13.545 um | fails: unit length 13.545 um in unit X49, 13.345 um in the schematic (1.50% apart) |
+| real tile, one marker 13.545 um | fails: unit length 13.545 um in unit X55, 13.345 um in the schematic (1.50% apart) |
 
 ## 5 Value against ngspice
 
@@ -113,7 +143,7 @@ The cargo test `drawn_string_meets_ngspice` compares rb as drawn, 13 units of 0.
 13.345 um, with an ngspice operating point at tt, 27 C, the body terminal on VSS. The
 hand value is the kit's model formula, 13 times a body of 2000 ohm/sq over
 (L - 0.0592 um) / (W - 0.056 um) and two heads of 188.2 / (W - 0.056 + 1.41) ohm.
-Table 6 gives the figures.
+Table 7 gives the figures.
 
 | Netlist | Across | Hand (ohm) | ngspice (ohm) | Apart |
 | --- | --- | --- | --- | --- |
@@ -129,7 +159,7 @@ follows each unit's own voltage to the substrate.
 
 The netlist was first written with every unit as its own instance. Two benches were
 timed on the same schematic netlist before and after, three runs each in turn with
-ngspice at tt, 3.3 V, 27 C, on a machine shared with other jobs. Table 7 gives the
+ngspice at tt, 3.3 V, 27 C, on a machine shared with other jobs. Table 8 gives the
 median wall times, and the same for the one-body netlist that replaced it.
 
 | Bench | Earlier netlist (s) | 184 unit instances (s) | One body per resistor (s) |
@@ -148,7 +178,7 @@ run at ss, -40 C, 3.6 V. Several of the 40 mismatch samples of the supply bench 
 ## 7 Rows on the schematic
 
 The spec step was run once on the final netlist with `signoff run
-signoff/dac_buffer.toml --only spec`. Table 8 compares each row's worst figure with
+signoff/dac_buffer.toml --only spec`. Table 9 compares each row's worst figure with
 section 1 of "Class-AB buffer: every row on the schematic".
 
 | Row | Limit | Earlier worst | Worst now | Where now |
@@ -179,6 +209,6 @@ apart.
 
 ## 8 Open items
 
-The row of 225 um is long for the column of tiles in the floorplan, and folding it into
-two rows was not tried. The resistor temperature study was not run again on the drawn
-values.
+The resistor temperature study was not run again on the drawn values. The spec step was
+not run again after the fold, because the tile's layout does not enter the schematic
+netlist that the benches simulate.
