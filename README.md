@@ -150,22 +150,51 @@ each centroid in slots and rows, and each drawn offset in um.
 
 ### 4.3 Tile list
 
-The tiles take their sizes from `sizes.toml`. The sizing run in section 1 of the
-report "Class-AB buffer: sizing, model and predictions" gave the devices and finger
-counts below.
+Every device of the buffer's netlist belongs to exactly one tile, and the test
+`tests/union.rs` holds the union of the tiles' netlists to the buffer's: names, W, L,
+m and nets, each resistor's string of units folded back to its value. The tiles take
+their sizes from `sizes.toml`, and the sizing run in section 1 of the report "Class-AB
+buffer: sizing, model and predictions" gave the devices, finger counts and areas in
+the table below.
 
-| Tile | Kind | Devices and fingers | L |
-| --- | --- | --- | --- |
-| `nmos_pair` | pair | mnip 12, mnin 12 | 2 um |
-| `pmos_pair` | pair | mpip 24, mpin 24 | 2 um |
-| `pmos_sources` | ratio | mp1 8, mp2 8, mpi1 4, mpi2 4, mpd 2 | 2 um |
-| `nmos_sources` | ratio | mn1 6, mn2 6 | 2 um |
-| `pmos_cascodes` | ratio | mpc1 4, mpc2 4 | 0.8 um |
-| `nmos_cascodes` | ratio | mnc1 2, mnc2 2 | 0.8 um |
-| `output_pmos` | ratio | mop 66, msp1 28, msp2 28, mab1 28, mfp 7 | 1 um |
-| `output_nmos` | ratio | mon 18, msn1 16, msn2 16, mab2 16, mfn 4 | 1 um |
+| Tile | Kind | Devices and fingers | L | Size (um) | Area (um2) |
+| --- | --- | --- | --- | --- | --- |
+| `nmos_pair` | pair | mnip 12, mnin 12 | 2 um | 41.3 x 40.6 | 1,676.8 |
+| `pmos_pair` | pair | mpip 24, mpin 24 | 2 um | 41.3 x 64.9 | 2,680.4 |
+| `pmos_sources` | ratio | mp1 8, mp2 8, mpi1 4, mpi2 4, mpd 2 | 2 um | 42.9 x 42.2 | 1,810.4 |
+| `nmos_sources` | ratio | mn1 6, mn2 6 | 2 um | 25.3 x 40.6 | 1,027.2 |
+| `pmos_cascodes` | ratio | mpc1 4, mpc2 4, mpcb 1 | 0.8 um | 26.5 x 34.5 | 914.2 |
+| `nmos_cascodes` | ratio | mnc1 2, mnc2 2, mncb 1 | 0.8 um | 21.7 x 34.5 | 748.6 |
+| `output_pmos` | ratio | mop 66, msp1 28, msp2 28, mab1 28, mfp 7 | 1 um | 69.5 x 102.3 | 7,109.8 |
+| `output_nmos` | ratio | mon 18, msn1 16, msn2 16, mab2 16, mfn 4 | 1 um | 69.5 x 51.8 | 3,600.1 |
+| `bias` | bias | 17 devices in two loose arrays (section 4.4) | 2 um | 75.3 x 137.83 | 10,378.6 |
+| `resistors` | resistors | rb 13, rcn 7, rcp 8, rsu 71, rv1 45, rv2 40 units | | 64.85 x 79.7 | 5,168.5 |
+| `miller` | miller | ccp 13.66 x 13.66 um, ccn 34.76 x 34.76 um | | 41.24 x 54.4 | 2,243.5 |
+| Sum | | | | | 37,358.1 |
 
-`kudzu-sizer tiles` prints each tile's area as it writes the views.
+The sum of the tiles is 37,358 um2, 25% over the 30,000 um2 of the area row, before any
+routing. The bias tile and output_pmos take half of it. The area row is a stretch row and
+stays open in `signoff/pending`. `kudzu-sizer tiles` prints each tile's area as it
+writes the views, and the sign-off run reports each as `TILE.area_um2`.
+
+### 4.4 Bias tile
+
+The bias devices come in two lengths and both polarities, so the `bias` tile holds one
+loose array for each model and length (`bias_n2` and `bias_p2`), NMOS below PMOS,
+stacked beside a met3 routing channel by `src/layout/column.rs`. Every net that leaves
+the tile, or joins the two arrays, has one vertical met3 track, and each array pin
+reaches its track on met2 through a via2. The cascode bias diodes (mpcb, mncb, L =
+0.8 um) sit in the cascode tiles instead, each as the one odd count of its ratio group,
+so each matches the cascodes it biases and the bias tile is not as wide as an array of
+its own would make it (design review N-11).
+
+The bias mirrors feed single fingers, and no placement can centre several odd counts.
+The reference diodes mpb2 and mnr take the centres of their arrays and every even count
+is centred exactly. The single fingers mpb1, mpn, mpcn, mncp, mn8 and ms1 and the
+nine-finger mpsn and mnsp sit up to four slots off centre, a known miss listed in
+`signoff/pending` (design review N-12).
+
+### 4.5 Miller tile
 
 The `miller` tile holds both cap_mim_m3_1 capacitors, ccp at the bottom end and ccn
 above it, so the fp2 pin is the lowest on the left edge and that end can sit beside the
@@ -186,6 +215,8 @@ the device, although the capm between them carries the met4 net and screens it. 
 extraction of the 13.66 um and 34.76 um plates this is 17.9 fF on ccp and 106.7 fF on
 ccn, so post-layout runs see about 4.5% more Miller capacitance than the kit's model
 gives for the drawn plates.
+
+### 4.6 Resistor tile
 
 Every res_xhigh_po of the buffer is a series string of one unit, 0.69 um wide, whose
 length the sizer picks once for the block: the longest at which every resistor is a
