@@ -156,17 +156,6 @@ impl Cell {
         out
     }
 
-    // turned a quarter anticlockwise about the origin, so the left edge
-    // becomes the bottom edge
-    pub fn rotated(&self) -> Cell {
-        let turn = |r: &Rect| Rect::new(-r.y1, r.x0, -r.y0, r.x1);
-        let mut out = self.clone();
-        out.shapes.iter_mut().for_each(|s| s.rect = turn(&s.rect));
-        out.pins.iter_mut().for_each(|p| p.rect = turn(&p.rect));
-        out.boundary = turn(&self.boundary);
-        out
-    }
-
     pub fn area_um2(&self) -> f64 {
         self.boundary.width() as f64 * self.boundary.height() as f64 * 1e-6
     }
@@ -191,16 +180,6 @@ mod tests {
         assert_eq!(turned.shapes[0].rect, Rect::new(100, 2600, 600, 3000));
         assert_eq!(turned.pins[0].rect, Rect::new(100, 2600, 300, 3000));
         assert_eq!(turned.flipped().shapes[0].rect, case().shapes[0].rect);
-    }
-
-    #[test]
-    fn turning_a_quarter_puts_the_left_edge_at_the_bottom() {
-        let turned = case().rotated();
-        assert_eq!(turned.boundary, Rect::new(-3200, 100, -200, 1100));
-        assert_eq!(turned.pins[0].rect, Rect::new(-800, 100, -400, 300));
-        assert_eq!(turned.pins[0].rect.y0, turned.boundary.y0);
-        let whole = turned.rotated().rotated().rotated();
-        assert_eq!((whole.boundary, whole.shapes[0].rect), (case().boundary, case().shapes[0].rect));
     }
 
     #[test]

@@ -6,9 +6,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 use crate::blocks::dac_buffer::PORTS;
-use crate::kit::recipe::{
-    EDGE, GUARD_GAP, GUARD_TIE, LOCAL_TRACK, LOCAL_TRACK_INSET, PIN_LENGTH, RING, RING_LICON_PITCH, SUPPLY_TRACK, TRACK, TRACK_PITCH,
-};
+use crate::kit::recipe::{EDGE, GUARD_GAP, GUARD_TIE, LOCAL_TRACK, LOCAL_TRACK_INSET, RING, RING_LICON_PITCH, SUPPLY_TRACK};
 use crate::kit::{rule, Layer};
 use crate::layout::column::{self, Track};
 use crate::layout::geometry::{Cell, Pin, Rect};
@@ -19,9 +17,9 @@ pub const NAME: &str = "dac_buffer";
 // Floorplan
 // ----------------------------------------------------------------------------
 
-// Column order, bottom to top. The bias sits at the bottom, where its slow
-// nets do no harm. The NMOS cascodes end below the Miller tile so fn2 stays
-// short.
+// Column order, bottom to top. The bias and the resistors sit at the bottom,
+// where their slow nets do no harm. The NMOS cascodes end below the Miller
+// tile so fn2 stays short.
 //
 // fp2, the PMOS-side cascode source, is kept out of the channel because each
 // 0.1 pF on it costs more than 1 dB of gain margin. Its four tiles (miller,
@@ -30,8 +28,9 @@ pub const NAME: &str = "dac_buffer";
 // margin, just right of the channel. The end tiles of that group are turned
 // over where that brings their fp2 pin toward the group: the Miller tile is
 // turned, so ccp and its fp2 pin face nmos_pair above it.
-pub const COLUMN: [&str; 10] = [
+pub const COLUMN: [&str; 11] = [
     "bias",
+    "resistors",
     "pmos_pair",
     "nmos_sources",
     "nmos_cascodes",
@@ -43,14 +42,6 @@ pub const COLUMN: [&str; 10] = [
     "output_nmos",
 ];
 
-// The resistor tile is one long row of units, several times wider than any
-// other tile. In the column it would set the block's width, so it is turned a
-// quarter, pins down, and stands beside the narrow tiles above the bias. Its
-// pins drop into a met2 corridor between the bias and the tile above, whose
-// own left-edge pins reach the channel like any tile's.
-pub const BESIDE: &str = "resistors";
-pub const CORRIDOR_ABOVE: &str = "bias";
-
 pub const LOCAL_NET: &str = "fp2";
 pub const LOCAL_TILES: [&str; 4] = ["miller", "nmos_pair", "pmos_cascodes", "pmos_sources"];
 
@@ -61,7 +52,6 @@ pub struct Placed {
     pub name: String,
     pub boundary: Rect,
     pub flipped: bool,
-    pub rotated: bool,
     // the tile's pins where they now lie
     pub pins: Vec<Pin>,
 }
@@ -74,51 +64,8 @@ pub struct Top {
     pub runs: Vec<Track>,
     pub local: Rect,
     pub channel: Rect,
-    pub corridor: Rect,
     // the guard ring's tap, outside and inside edges
     pub ring: Option<(Rect, Rect)>,
-}
-
-// ----------------------------------------------------------------------------
-// Corridor
-// ----------------------------------------------------------------------------
-
-// Met2 from each pin on the corridor's top edge down to a run of its own and
-// left to a pin on the left edge. The pin farthest right takes the lowest run,
-// so no run crosses another pin's drop. Ends are net and x of the drop centre.
-pub fn corridor(ends: &[(String, i64)]) -> Result<Cell, String> {
-    let mut cell = Cell::new("corridor");
-    if ends.is_empty() {
-        return Err("corridor: no pins to take down".into());
-    }
-    let mut ends = ends.to_vec();
-    ends.sort_by_key(|(_, x)| *x);
-    let count = ends.len() as i64;
-    let height = 2 * EDGE + (count - 1) * TRACK_PITCH + TRACK;
-    let mut last: Option<i64> = None;
-    for (k, (net, x)) in ends.iter().enumerate() {
-        if ends[..k].iter().any(|(other, _)| other == net) {
-            return Err(format!("corridor: net {net} comes down twice"));
-        }
-        let least = last.map_or(PIN_LENGTH + rule::MET2_SPACE + TRACK / 2, |l| l + TRACK + rule::MET2_SPACE);
-        if *x < least {
-            return Err(format!("corridor: the drop of {net} at {x} nm comes within {} nm of the one before", least - x));
-        }
-        last = Some(*x);
-        let y = EDGE + TRACK / 2 + (count - 1 - k as i64) * TRACK_PITCH;
-        cell.add(Layer::Met2, Rect::new(0, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2));
-        cell.add(Layer::Met2, Rect::new(x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, height));
-        cell.pin(net, Layer::Met2, Rect::new(0, y - TRACK / 2, PIN_LENGTH, y + TRACK / 2));
-    }
-    let right = last.unwrap() + TRACK / 2 + EDGE;
-    cell.boundary = Rect::new(0, 0, right, height);
-    Ok(cell)
-}
-
-// Gap needed between a cell and one standing to its right, found as the
-// stacking gap of both turned a quarter
-fn side_gap(left: &Cell, right: &Cell) -> i64 {
-    column::spacing(&left.rotated(), &right.rotated())
 }
 
 // ----------------------------------------------------------------------------
@@ -128,14 +75,14 @@ fn side_gap(left: &Cell, right: &Cell) -> i64 {
 pub fn build(tiles: &[Cell]) -> Result<Top, String> {
     let mut by_name: BTreeMap<&str, &Cell> = BTreeMap::new();
     for tile in tiles {
-        if !COLUMN.contains(&tile.name.as_str()) && tile.name != BESIDE {
+        if !COLUMN.contains(&tile.name.as_str()) {
             return Err(format!("{NAME}: tile {} has no place in the floorplan", tile.name));
         }
         if by_name.insert(&tile.name, tile).is_some() {
             return Err(format!("{NAME}: tile {} is given twice", tile.name));
         }
     }
-    if let Some(name) = COLUMN.iter().chain([&BESIDE]).find(|n| !by_name.contains_key(*n)) {
+    if let Some(name) = COLUMN.iter().find(|n| !by_name.contains_key(*n)) {
         return Err(format!("{NAME}: tile {name} is missing"));
     }
     let order = COLUMN;
@@ -171,52 +118,13 @@ pub fn build(tiles: &[Cell]) -> Result<Top, String> {
         cells.push(cell);
     }
 
-    // the side tile turned, pins down, its lower left corner at the origin
-    let side = by_name[BESIDE].rotated();
-    let side = side.moved(-side.boundary.x0, -side.boundary.y0);
-    if let Some(pin) = side.pins.iter().find(|p| p.rect.y0 != side.boundary.y0) {
-        return Err(format!("{NAME}: pin {} of {BESIDE} is off the edge that faces the corridor", pin.net));
-    }
-    let drops = |x0: i64| -> Vec<(String, i64)> { side.pins.iter().map(|p| (p.net.clone(), x0 + p.rect.centre().0)).collect() };
-
-    // Stacked twice: the first stack finds the tiles beside the side tile,
-    // the second places the corridor's drops under its pins. Both stack the
-    // same heights, so the tiles do not move.
-    let above = order.iter().position(|n| *n == CORRIDOR_ABOVE).unwrap() + 1;
+    // column with wide supply tracks
     let wide: Vec<(&str, i64)> = SUPPLIES.iter().map(|s| (*s, SUPPLY_TRACK)).collect();
-    let stack = |way: Cell| -> Result<column::Column, String> {
-        let mut all = cells.clone();
-        all.insert(above, way);
-        column::stack_with(NAME, &all, &PORTS, &wide)
-    };
-    let sketch = corridor(&drops(PIN_LENGTH + rule::MET2_SPACE + TRACK / 2))?;
-    let trial = stack(sketch.clone())?;
-    let edge = trial.channel_width;
-    let base = trial.origins[above].1 + sketch.boundary.height();
-    let footprint = Rect::new(edge, base, edge + side.boundary.width(), base + side.boundary.height());
-    let mut x0 = edge;
-    for (k, cell) in cells.iter().enumerate() {
-        let at = trial.origins[if k < above { k } else { k + 1 }];
-        let here = cell.moved(at.0 - cell.boundary.x0, at.1 - cell.boundary.y0);
-        if here.boundary.y1 + rule::MV_NWELL_SPACE > footprint.y0 && here.boundary.y0 < footprint.y1 + rule::MV_NWELL_SPACE {
-            x0 = x0.max(here.boundary.x1 + side_gap(&here, &side));
-        }
-    }
-    x0 = (x0 + rule::GRID - 1).div_euclid(rule::GRID) * rule::GRID;
-    let way = corridor(&drops(x0 - edge))?;
-    let built = stack(way.clone())?;
-    if built.origins.iter().zip(&trial.origins).any(|(a, b)| a.1 != b.1) || built.channel_width != edge {
-        return Err(format!("{NAME}: the column moved between its two stackings"));
-    }
-    let side = side.moved(x0, base);
-    let corridor_rect = way.boundary.moved(built.origins[above].0 - way.boundary.x0, built.origins[above].1 - way.boundary.y0);
-
+    let built = column::stack_with(NAME, &cells, &PORTS, &wide)?;
     let tie = built.cell.pins.iter().find(|p| p.net == "VSS").map(|p| p.rect).ok_or(format!("{NAME}: VSS does not leave the column"))?;
     let mut cell = built.cell;
     cell.shapes.retain(|s| s.layer != Layer::Boundary);
-    cell.shapes.extend(side.shapes.iter().filter(|s| s.layer != Layer::Boundary).cloned());
-    let origin = |k: usize| built.origins[if k < above { k } else { k + 1 }];
-    let shift: Vec<(i64, i64)> = cells.iter().enumerate().map(|(k, c)| (origin(k).0 - c.boundary.x0, origin(k).1 - c.boundary.y0)).collect();
+    let shift: Vec<(i64, i64)> = cells.iter().zip(&built.origins).map(|(c, (x, y))| (x - c.boundary.x0, y - c.boundary.y0)).collect();
 
     // local track over the left margin of its tiles
     let x = built.channel_width + LOCAL_TRACK_INSET;
@@ -253,12 +161,10 @@ pub fn build(tiles: &[Cell]) -> Result<Top, String> {
             pins = by_name[name].flipped().pins;
         }
         pins.iter_mut().for_each(|p| p.rect = p.rect.moved(dx, dy));
-        placed.push(Placed { name: name.to_string(), boundary: cells[k].boundary.moved(dx, dy), flipped: flips[k], rotated: false, pins });
+        placed.push(Placed { name: name.to_string(), boundary: cells[k].boundary.moved(dx, dy), flipped: flips[k], pins });
     }
-    placed.push(Placed { name: BESIDE.to_string(), boundary: side.boundary, flipped: false, rotated: true, pins: side.pins.clone() });
 
-    // one hvi over every tile and the channel, so no seam between tiles
-    // stands open
+    // one hvi over the tiles and the channel
     cell.boundary = hull(&cell);
     cell.add(Layer::Hvi, cell.boundary);
     let ring: Option<(Rect, Rect)> = guard_ring(&mut cell, &tie);
@@ -282,7 +188,6 @@ pub fn build(tiles: &[Cell]) -> Result<Top, String> {
         runs,
         local: local.moved(dx, dy),
         channel: channel.moved(dx, dy),
-        corridor: corridor_rect.moved(dx, dy),
         ring,
     };
     let faults = check_routing(&top.cell, &top.all_pins());
@@ -312,8 +217,8 @@ fn hull(cell: &Cell) -> Rect {
 // ----------------------------------------------------------------------------
 
 // The outer P+ tap ring on li1 and met1, tied to the VSS run at tie through a
-// met1 spur and a via, with one hvi over the whole block. Every part of the
-// ring is drawn here and nowhere else. Returns the tap's outer and inner edges.
+// met1 spur and a via, under an hvi of its own. Every part of the ring is
+// drawn here and nowhere else. Returns the tap's outer and inner edges.
 fn guard_ring(cell: &mut Cell, tie: &Rect) -> Option<(Rect, Rect)> {
     let opening = hull(cell).grow(GUARD_GAP);
     let outer = opening.grow(RING);
@@ -462,19 +367,13 @@ pub fn report(top: &Top) -> String {
     let mut text = String::new();
     writeln!(text, "{NAME}: {:.3} by {:.3} um, {:.1} um2", um(b.width()), um(b.height()), top.cell.area_um2()).unwrap();
     writeln!(text, "channel {:.3} um wide, {} met3 tracks, supplies {:.3} um wide", um(top.channel.width()), top.tracks.len(), um(SUPPLY_TRACK)).unwrap();
-    let c = top.corridor;
-    writeln!(text, "corridor for {BESIDE} at x {:.3}, y {:.3} um, {:.3} by {:.3} um", um(c.x0), um(c.y0), um(c.width()), um(c.height())).unwrap();
     if let Some((outer, inner)) = top.ring {
         writeln!(text, "guard ring outside {:.3} by {:.3} um, inside {:.3} by {:.3} um", um(outer.width()), um(outer.height()), um(inner.width()), um(inner.height())).unwrap();
     }
     writeln!(text, "\ntile            x um      y um      width     height    placed").unwrap();
     for p in &top.placed {
         let r = p.boundary;
-        let how = match (p.flipped, p.rotated) {
-            (true, _) => "turned over",
-            (_, true) => "turned a quarter, pins down",
-            _ => "as drawn",
-        };
+        let how = if p.flipped { "turned over" } else { "as drawn" };
         writeln!(text, "{:<14} {:>9.3} {:>9.3} {:>9.3} {:>9.3}  {how}", p.name, um(r.x0), um(r.y0), um(r.width()), um(r.height())).unwrap();
     }
     writeln!(text, "\nTrack x and span, met3 length and the met2 run from each pin, in um").unwrap();
@@ -554,88 +453,16 @@ mod tests {
     #[test]
     fn placed_tiles_keep_their_size_and_order() {
         let top = top();
-        let column: Vec<&Placed> = top.placed.iter().filter(|p| p.name != BESIDE).collect();
-        let names: Vec<&str> = column.iter().map(|p| p.name.as_str()).collect();
+        let names: Vec<&str> = top.placed.iter().map(|p| p.name.as_str()).collect();
         assert_eq!(names, COLUMN);
-        for (p, below) in column.iter().skip(1).zip(&column) {
+        for (p, below) in top.placed.iter().skip(1).zip(&top.placed) {
             assert!(p.boundary.y0 >= below.boundary.y1, "{} sits below {}", p.name, below.name);
         }
         for p in &top.placed {
             let given = tile_cells().iter().find(|c| c.name == p.name).unwrap();
-            let size = (given.boundary.width(), given.boundary.height());
-            if p.rotated {
-                assert_eq!((p.boundary.height(), p.boundary.width()), size, "{}", p.name);
-            } else {
-                assert_eq!((p.boundary.width(), p.boundary.height()), size, "{}", p.name);
-                assert_eq!(p.boundary.x0, top.channel.x1, "{} off the channel edge", p.name);
-            }
+            assert_eq!((p.boundary.width(), p.boundary.height()), (given.boundary.width(), given.boundary.height()), "{}", p.name);
+            assert_eq!(p.boundary.x0, top.channel.x1, "{} off the channel edge", p.name);
         }
-    }
-
-    #[test]
-    fn side_tile_stands_on_its_corridor_clear_of_its_neighbours() {
-        let top = top();
-        let side = top.placed.iter().find(|p| p.name == BESIDE).unwrap();
-        assert!(side.rotated && !side.flipped);
-        assert_eq!(side.boundary.y0, top.corridor.y1);
-        for pin in &side.pins {
-            assert_eq!(pin.rect.y0, side.boundary.y0, "{BESIDE} pin {} off its lower edge", pin.net);
-            assert!(top.corridor.x0 <= pin.rect.x0 && pin.rect.x1 <= top.corridor.x1, "{BESIDE} pin {} beyond the corridor", pin.net);
-        }
-
-        // no wider than the column, and clear of every tile beside it
-        let widest = top.placed.iter().filter(|p| p.name != BESIDE).map(|p| p.boundary.x1).max().unwrap();
-        assert!(side.boundary.x1 <= widest);
-        let turned = tile_cells().iter().find(|c| c.name == BESIDE).unwrap().rotated();
-        let turned = turned.moved(side.boundary.x0 - turned.boundary.x0, side.boundary.y0 - turned.boundary.y0);
-        for p in top.placed.iter().filter(|p| p.name != BESIDE) {
-            assert!(!p.boundary.overlaps(&side.boundary), "{} under {BESIDE}", p.name);
-            if p.boundary.y1 > side.boundary.y0 && p.boundary.y0 < side.boundary.y1 {
-                let given = tile_cells().iter().find(|c| c.name == p.name).unwrap();
-                let here = if p.flipped { given.flipped() } else { given.clone() };
-                let here = here.moved(p.boundary.x0 - here.boundary.x0, p.boundary.y0 - here.boundary.y0);
-                assert!(side.boundary.x0 - p.boundary.x1 >= side_gap(&here, &turned), "{} too near {BESIDE}", p.name);
-            }
-        }
-    }
-
-    #[test]
-    fn corridor_runs_step_down_to_the_right() {
-        let ends = vec![("B".to_string(), 4000), ("A".to_string(), 2000), ("C".to_string(), 6000)];
-        let cell = corridor(&ends).unwrap();
-        let height = 2 * EDGE + 2 * TRACK_PITCH + TRACK;
-        assert_eq!(cell.boundary, Rect::new(0, 0, 6000 + TRACK / 2 + EDGE, height));
-        let pin_y = |net: &str| cell.pins.iter().find(|p| p.net == net).unwrap().rect.centre().1;
-        assert!(pin_y("A") > pin_y("B") && pin_y("B") > pin_y("C"));
-        let pins: Vec<Pin> = ends.iter().map(|(net, x)| pin(net, Layer::Met2, Rect::new(x - TRACK / 2, height - 10, x + TRACK / 2, height))).chain(cell.pins.clone()).collect();
-        assert_eq!(check_routing(&cell, &pins), Vec::<String>::new());
-        let met2 = rects(&cell, Layer::Met2);
-        let (metal, roots) = groups(&cell);
-        for (i, a) in met2.iter().enumerate() {
-            for b in &met2[i + 1..] {
-                let (ga, gb) = (group_of_rect(&metal, &roots, Layer::Met2, a), group_of_rect(&metal, &roots, Layer::Met2, b));
-                if ga != gb {
-                    assert!(own_rules::gap(a, b) >= rule::MET2_SPACE as f64, "{a:?} {b:?}");
-                }
-            }
-        }
-    }
-
-    #[test]
-    fn corridor_drops_at_and_past_their_spacing() {
-        let first = PIN_LENGTH + rule::MET2_SPACE + TRACK / 2;
-        let step = TRACK + rule::MET2_SPACE;
-        let ends = |a: i64, b: i64| vec![("A".to_string(), a), ("B".to_string(), b)];
-        assert!(corridor(&ends(first, first + step)).is_ok());
-        assert!(corridor(&ends(first + step, first)).is_ok());
-        let close = corridor(&ends(first, first + step - 5)).unwrap_err();
-        assert!(close.contains("drop of B") && close.contains("within 5 nm"), "{close}");
-        let close = corridor(&ends(first + step - 5, first)).unwrap_err();
-        assert!(close.contains("drop of A") && close.contains("within 5 nm"), "{close}");
-        assert!(corridor(&ends(first - 5, first + 2 * step)).unwrap_err().contains("drop of A"));
-        let twice = vec![("A".to_string(), first), ("A".to_string(), first + step)];
-        assert!(corridor(&twice).unwrap_err().contains("twice"));
-        assert!(corridor(&[]).unwrap_err().contains("no pins"));
     }
 
     #[test]

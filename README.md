@@ -239,28 +239,21 @@ schematic resistor as a string of units between its end nets in the extracted
 netlist. It fails on a different count of units in series, or on a unit whose width
 or length lies more than 1% from the schematic's.
 
-### 4.4 Top cell
+### 4.7 Top cell
 
 The top cell `dac_buffer` is one flat cell written next to the tiles
 (`dac_buffer.gds`, `dac_buffer.lef` and the floorplan report
-`dac_buffer.placement.txt`). Its schematic is the sizer's `dac_buffer.spice`. The
-tiles stand in one column, left edges on a met3 routing channel, in the order below
+`dac_buffer.placement.txt`). Its schematic is the sizer's `dac_buffer.spice`. Every
+tile stands in one column, left edges on a met3 routing channel, in the order below
 from the bottom.
 
 | Place | Tile | Note |
 | --- | --- | --- |
-| 1 | `bias` | slow bias nets only |
-| 2 to 4 | `pmos_pair`, `nmos_sources`, `nmos_cascodes` | fn1 and fn2 short |
-| 5 | `miller` | turned over, so ccn and fn2 face the NMOS cascodes and ccp faces the fp2 group |
-| 6 to 8 | `nmos_pair`, `pmos_cascodes`, `pmos_sources` | the fp2 group with the Miller tile |
-| 9, 10 | `output_pmos`, `output_nmos` | na, nb and OUT |
-
-The `resistors` tile is one row of units about 225 um long, three times the width of
-the widest other tile, so in the column it would more than double the block's area.
-It is turned a quarter with its pins down and stands beside the tiles of places 2 to
-6, on a 6 um met2 corridor between the bias and the PMOS pair. Each of its pins drops
-into the corridor and runs left on a met2 run of its own to a pin at the column edge,
-the pin farthest right on the lowest run, so no run crosses a drop.
+| 1, 2 | `bias`, `resistors` | slow bias nets only |
+| 3 to 5 | `pmos_pair`, `nmos_sources`, `nmos_cascodes` | fn1 and fn2 short |
+| 6 | `miller` | turned over, so ccn and fn2 face the NMOS cascodes and ccp faces the fp2 group |
+| 7 to 9 | `nmos_pair`, `pmos_cascodes`, `pmos_sources` | the fp2 group with the Miller tile |
+| 10, 11 | `output_pmos`, `output_nmos` | na, nb and OUT |
 
 The channel holds one vertical met3 track for each net that two or more tiles share
 and for each port, and every pin reaches its track on met2 through a via2. VDD and VSS
