@@ -88,7 +88,7 @@ fn missing_file_fails() {
 #[test]
 fn garbled_line_fails() {
     let message = run("extracted_garbled").err().unwrap();
-    assert!(message.contains("extracted_garbled.spice:") && message.contains("'l=13.3.45' is not a number"), "{message}");
+    assert!(message.contains("extracted_garbled.spice:8:") && message.contains("parameter 'l' is not a number"), "{message}");
 }
 
 #[test]

@@ -315,15 +315,7 @@ impl Drawer {
     }
 
     fn contacts_along(&mut self, r: Rect, metal: bool, seen: &mut BTreeSet<(i64, i64)>) {
-        let horizontal = r.width() >= r.height();
-        let (length, start) = if horizontal { (r.width(), r.x0) } else { (r.height(), r.y0) };
-        let span = length - RING;
-        let count = span / RING_LICON_PITCH + 1;
-        let (cx, cy) = r.centre();
-        for i in 0..count {
-            let step = if count > 1 { snap(i * span / (count - 1)) } else { 0 };
-            let along = start + RING / 2 + step;
-            let (x, y) = if horizontal { (along, cy) } else { (cx, along) };
+        for (x, y) in ring_contacts(&r) {
             if !seen.insert((x, y)) {
                 continue;
             }
@@ -334,6 +326,22 @@ impl Drawer {
             }
         }
     }
+}
+
+// Contact centres along one bar of a tap ring, evenly from end to end
+pub fn ring_contacts(r: &Rect) -> Vec<(i64, i64)> {
+    let horizontal = r.width() >= r.height();
+    let (length, start) = if horizontal { (r.width(), r.x0) } else { (r.height(), r.y0) };
+    let span = length - RING;
+    let count = span / RING_LICON_PITCH + 1;
+    let (cx, cy) = r.centre();
+    (0..count)
+        .map(|i| {
+            let step = if count > 1 { snap(i * span / (count - 1)) } else { 0 };
+            let along = start + RING / 2 + step;
+            if horizontal { (along, cy) } else { (cx, along) }
+        })
+        .collect()
 }
 
 // Gate net of every slot of an active row, none in a break. A row-end dummy

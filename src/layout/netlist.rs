@@ -18,6 +18,8 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub instances: Vec<Instance>,
+    // capacitor and resistor lines an extraction adds, passed over
+    pub parasitics: usize,
 }
 
 impl Instance {
@@ -49,8 +51,9 @@ pub fn number(text: &str) -> Option<f64> {
     value.is_finite().then_some(value * scale)
 }
 
-// Every .subckt of a file. Only X instances and comments are allowed inside,
-// so a line of any other form stops the reading with its line number.
+// Every .subckt of a file. Only X instances, an extraction's C and R lines
+// and comments are allowed inside, so a line of any other form stops the
+// reading with its line number.
 pub fn parse(text: &str, file: &str) -> Result<Vec<Subckt>, String> {
     let mut lines: Vec<(usize, String)> = Vec::new();
     for (index, raw) in text.lines().enumerate() {
@@ -83,11 +86,16 @@ pub fn parse(text: &str, file: &str) -> Result<Vec<Subckt>, String> {
                     return Err(fail("a .subckt inside another"));
                 }
                 let name = words.get(1).ok_or_else(|| fail("a .subckt with no name"))?;
-                open = Some(Subckt { name: name.to_string(), ports: words[2..].iter().map(|w| w.to_string()).collect(), instances: Vec::new() });
+                open = Some(Subckt { name: name.to_string(), ports: words[2..].iter().map(|w| w.to_string()).collect(), instances: Vec::new(), parasitics: 0 });
             }
             ".ends" => {
                 let done = open.take().ok_or_else(|| fail(".ends with no .subckt"))?;
                 all.push(done);
+            }
+            ".end" if open.is_none() => {}
+            _ if (keyword.starts_with('c') || keyword.starts_with('r')) && words.len() >= 4 => {
+                let subckt = open.as_mut().ok_or_else(|| fail("an element outside every .subckt"))?;
+                subckt.parasitics += 1;
             }
             _ if keyword.starts_with('x') => {
                 let subckt = open.as_mut().ok_or_else(|| fail("an instance outside every .subckt"))?;
@@ -146,12 +154,17 @@ mod tests {
         assert_eq!(m1.nets, vec!["A", "B", "VSS", "VSS"]);
         assert_eq!(m1.param("m"), Some(4.0));
         assert_eq!(all[0].instances[1].param("l"), Some(10.0));
+
+        let extracted = parse(".subckt t A VSS\nX0 A VSS VSS res l=1\nC0 A VSS 1.5f\nR0 A A_1 2.0\n.ends t\n.end\n", "case").unwrap();
+        assert_eq!((extracted[0].instances.len(), extracted[0].parasitics), (1, 2));
     }
 
     #[test]
     fn garbled_lines_fail_with_their_line() {
         for (text, line) in [
-            (".subckt t A\nR1 A B 1k\n.ends\n", ":2:"),
+            (".subckt t A\nM1 A B C D nfet\n.ends\n", ":2:"),
+            (".subckt t A\nR1 A B\n.ends\n", ":2:"),
+            ("C1 A B 1f\n", ":1:"),
             (".subckt t A\nXm1 A nfet W=x\n.ends\n", ":2:"),
             (".subckt t A\nXm1 A B nfet W=1 W=2\n.ends\n", ":2:"),
             (".subckt t A\nXm1 A B nfet\n", "no .ends"),

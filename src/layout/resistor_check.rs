@@ -6,6 +6,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::kit::passives;
+use crate::layout::netlist::{self, Instance};
 
 // ----------------------------------------------------------------------------
 // Netlist reader
@@ -26,38 +27,28 @@ pub struct Netlist {
     pub units: Vec<Unit>,
 }
 
-fn number(text: &str) -> Option<f64> {
-    text.parse::<f64>().ok().filter(|v| v.is_finite())
-}
-
-// One res_xhigh_po instance, or None for any other X line
-fn unit(fields: &[&str], at: &str) -> Result<Option<Unit>, String> {
-    let (positional, parameters): (Vec<&str>, Vec<&str>) = fields.iter().partition(|f| !f.contains('='));
-    if positional.len() < 3 {
-        return Err(format!("{at}: an instance needs a name, nets and a model"));
-    }
-    let model = positional[positional.len() - 1];
+// One res_xhigh_po instance, or None for any other device
+fn unit(instance: &Instance, at: &str) -> Result<Option<Unit>, String> {
+    let model = instance.model.as_str();
     let Some(named_width) = passives::width_of_model(model) else {
         return Ok(None);
     };
-    let nets = &positional[1..positional.len() - 1];
+    let nets = &instance.nets;
     if nets.len() != 3 {
         return Err(format!("{at}: {model} has {} nets, not its two ends and body", nets.len()));
     }
     let mut width = named_width;
     let mut length = None;
-    for parameter in parameters {
-        let (key, value) = parameter.split_once('=').unwrap();
-        let value = number(value).ok_or_else(|| format!("{at}: '{parameter}' is not a number"))?;
-        match key.to_ascii_lowercase().as_str() {
+    for (key, value) in &instance.params {
+        match key.as_str() {
             "w" => match named_width {
                 Some(named) if (named - value).abs() > 1e-9 => return Err(format!("{at}: w={value} against the {named} um of {model}")),
-                _ => width = Some(value),
+                _ => width = Some(*value),
             },
-            "l" => length = Some(value),
-            "m" | "mult" if value == 1.0 => {}
-            "m" | "mult" => return Err(format!("{at}: {parameter} puts units in parallel, which a string never has")),
-            _ => return Err(format!("{at}: unknown parameter '{parameter}'")),
+            "l" => length = Some(*value),
+            "m" | "mult" if *value == 1.0 => {}
+            "m" | "mult" => return Err(format!("{at}: {key}={value} puts units in parallel, which a string never has")),
+            _ => return Err(format!("{at}: unknown parameter '{key}'")),
         }
     }
     let width = width.ok_or_else(|| format!("{at}: no width"))?;
@@ -65,61 +56,24 @@ fn unit(fields: &[&str], at: &str) -> Result<Option<Unit>, String> {
     if !(width > 0.0 && length > 0.0) {
         return Err(format!("{at}: width {width} and length {length} must be positive"));
     }
-    Ok(Some(Unit { name: positional[0].to_string(), ends: [nets[0].to_string(), nets[1].to_string()], width, length }))
+    Ok(Some(Unit { name: format!("X{}", instance.name), ends: [nets[0].clone(), nets[1].clone()], width, length }))
 }
 
-// One subcircuit of instances. Comments, capacitors and wire resistors are
-// passed over; a line of any other kind fails, so no device goes unread.
+// One subcircuit of instances; the extraction's capacitors and wire
+// resistors are passed over, and a line of any other kind fails.
 pub fn parse(text: &str, origin: &str) -> Result<Netlist, String> {
-    let mut lines: Vec<(usize, String)> = Vec::new();
-    for (index, raw) in text.lines().enumerate() {
-        let line = raw.trim();
-        if let Some(rest) = line.strip_prefix('+') {
-            let (_, last) = lines.last_mut().ok_or_else(|| format!("{origin}:{}: continuation with nothing before it", index + 1))?;
-            last.push(' ');
-            last.push_str(rest.trim());
-        } else if !line.is_empty() && !line.starts_with('*') {
-            lines.push((index + 1, line.to_string()));
+    let mut all = netlist::parse(text, origin)?;
+    if all.len() > 1 {
+        return Err(format!("{origin}: {} subcircuits; the check reads one tile", all.len()));
+    }
+    let subckt = all.remove(0);
+    let mut units = Vec::new();
+    for instance in &subckt.instances {
+        if let Some(u) = unit(instance, &format!("{origin}:{}", instance.line))? {
+            units.push(u);
         }
     }
-
-    let mut found: Option<Netlist> = None;
-    let mut open = false;
-    for (number, line) in &lines {
-        let at = format!("{origin}:{number}");
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        let head = fields[0].to_ascii_lowercase();
-        match head.as_str() {
-            ".subckt" => {
-                if found.is_some() {
-                    return Err(format!("{at}: a second subcircuit; the check reads one tile"));
-                }
-                if fields.len() < 2 {
-                    return Err(format!("{at}: .subckt without a name"));
-                }
-                let ports = fields[2..].iter().map(|p| p.to_string()).collect();
-                found = Some(Netlist { name: fields[1].to_string(), ports, units: Vec::new() });
-                open = true;
-            }
-            ".ends" if open => open = false,
-            ".end" if !open => {}
-            _ if !open => return Err(format!("{at}: '{line}' lies outside the subcircuit")),
-            _ => match head.chars().next() {
-                Some('x') => {
-                    if let Some(u) = unit(&fields, &at)? {
-                        found.as_mut().unwrap().units.push(u);
-                    }
-                }
-                Some('c') | Some('r') if fields.len() >= 4 => {}
-                _ => return Err(format!("{at}: cannot read '{line}'")),
-            },
-        }
-    }
-    match found {
-        None => Err(format!("{origin}: no subcircuit")),
-        Some(_) if open => Err(format!("{origin}: the subcircuit has no .ends")),
-        Some(n) => Ok(n),
-    }
+    Ok(Netlist { name: subckt.name, ports: subckt.ports, units })
 }
 
 pub fn read(path: &Path) -> Result<Netlist, String> {

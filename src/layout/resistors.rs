@@ -7,6 +7,7 @@ use std::fmt::Write;
 
 use crate::kit::recipe::*;
 use crate::kit::{rule, Layer};
+use crate::layout::array;
 use crate::layout::geometry::{Cell, Rect};
 use crate::sizing::design::ResistorTile;
 use crate::sizing::strings;
@@ -234,15 +235,7 @@ fn tap(cell: &mut Cell, r: Rect, seen: &mut BTreeSet<(i64, i64)>) {
     cell.add(Layer::Tap, r);
     cell.add(Layer::Li1, r);
     cell.add(Layer::Met1, r);
-    let horizontal = r.width() >= r.height();
-    let (length, start) = if horizontal { (r.width(), r.x0) } else { (r.height(), r.y0) };
-    let span = length - RING;
-    let count = span / RING_LICON_PITCH + 1;
-    let (cx, cy) = r.centre();
-    for i in 0..count {
-        let step = if count > 1 { snap(i * span / (count - 1)) } else { 0 };
-        let along = start + RING / 2 + step;
-        let (x, y) = if horizontal { (along, cy) } else { (cx, along) };
+    for (x, y) in array::ring_contacts(&r) {
         if seen.insert((x, y)) {
             let contact = Rect::centred(x, y, rule::CONTACT, rule::CONTACT);
             cell.add(Layer::Licon, contact);
