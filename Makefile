@@ -15,7 +15,7 @@ JOBS    ?= $(shell nproc)
 
 .PHONY: all test cargo-test signoff charts check-prediction check-resistors clean
 
-all: $(TABLES) $(CHARTS) $(SIZED) $(BUFFER)/tiles.stamp
+all: $(TABLES) $(CHARTS) $(SIZED) $(BUFFER)/tiles.stamp $(BUFFER)/dac_buffer.extracted.spice
 
 # every target but clean needs the kit
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
@@ -46,6 +46,13 @@ $(BUFFER)/tiles.stamp: $(SIZER) $(BUFFER)/sizes.toml
 	$(SIZER) tiles $(BUFFER)/sizes.toml $(BUFFER)
 	@touch $@
 
+# The rows are judged on Magic's extraction of the top cell, with its
+# fingers and unit strings folded back into the schematic's devices.
+$(BUFFER)/dac_buffer.extracted.spice: $(BUFFER)/tiles.stamp
+	rm -f $(EXTRACT)/dac_buffer.spice
+	$(call TIMED,signoff extract -D folded= --out $(EXTRACT)/logs signoff/dac_buffer.toml dac_buffer)
+	$(SIZER) fold-extraction $(EXTRACT)/dac_buffer.spice $@
+
 # ----------------------------------------------------------------------------
 # gm/ID tables and charts
 # ----------------------------------------------------------------------------
@@ -73,7 +80,7 @@ check-prediction: $(SIZED)
 # The old extraction goes first, so a failed extract cannot pass on stale units.
 check-resistors: $(BUFFER)/tiles.stamp
 	rm -f $(EXTRACT)/resistors.spice
-	signoff extract signoff/dac_buffer.toml resistors
+	signoff extract --out $(EXTRACT)/logs signoff/dac_buffer.toml resistors
 	$(SIZER) check-resistors $(EXTRACT)/resistors.spice $(BUFFER)/resistors.spice
 
 # ----------------------------------------------------------------------------

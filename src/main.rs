@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use kudzu_sizer::gmid::{plot, sweep, tables};
-use kudzu_sizer::layout::{resistor_check, tiles};
+use kudzu_sizer::layout::{extracted, netlist, resistor_check, tiles};
 use kudzu_sizer::publish;
 use kudzu_sizer::sizing::{prediction, sizer};
 
@@ -23,6 +23,7 @@ commands:
   plot              draw the design charts of the typical tables
   check-prediction  compare the sizer's predictions with ngspice
   check-resistors   compare extracted resistor strings with the schematic
+  fold-extraction   fold an extraction's fingers and unit strings into devices
   help COMMAND      the arguments of one command
 
   kudzu-sizer --version";
@@ -32,7 +33,7 @@ struct Command {
     help: &'static str,
 }
 
-const COMMANDS: [Command; 6] = [
+const COMMANDS: [Command; 7] = [
     Command {
         name: "size",
         help: "usage: kudzu-sizer size DESIGN.toml LIMITS.toml TABLEDIR OUTDIR
@@ -110,6 +111,19 @@ for every resistor, and fails naming the resistor, the figure and both values.
   EXTRACTED     netlist of `signoff extract CONFIG resistors`
   SCHEMATIC     the tile's netlist written by `kudzu-sizer tiles`",
     },
+    Command {
+        name: "fold-extraction",
+        help: "usage: kudzu-sizer fold-extraction EXTRACTED OUT
+
+Writes Magic's extraction of a block with its parallel fingers folded into
+one device each (m and mult set to the finger count, junctions summed) and
+each res_xhigh_po unit string folded into one body of the string's value at
+the typical sheet. Every net and every parasitic capacitor is kept; one on a
+string's inner net moves to the nearer end of the string.
+
+  EXTRACTED     netlist of `signoff extract CONFIG CELL`
+  OUT           folded netlist, written whole or not at all",
+    },
 ];
 
 fn help_of(name: &str) -> Option<&'static str> {
@@ -141,6 +155,21 @@ fn tiles_command(sizes: &str, out: &str) -> Result<(), String> {
         println!("{:<14} {:>10.1} um2", v.name, v.area_um2);
     }
     println!("{:<14} {:>10.1} um2", whole.top.cell.name, whole.top.cell.area_um2());
+    Ok(())
+}
+
+fn fold_extraction(input: &str, output: &str) -> Result<(), String> {
+    let text = std::fs::read_to_string(input).map_err(|e| format!("cannot read {input}: {e}"))?;
+    let mut all = netlist::parse(&text, input)?;
+    if all.len() != 1 {
+        return Err(format!("{input}: {} subcircuits, not one block", all.len()));
+    }
+    let folded = extracted::fold(&all.remove(0))?;
+    let path = Path::new(output);
+    let name = path.file_name().and_then(|n| n.to_str()).ok_or_else(|| format!("{output}: not a file name"))?;
+    publish::files(path.parent().unwrap_or(Path::new(".")), &[(name.to_string(), folded.text.as_str())])?;
+    println!("{} MOS fingers into {} devices, {} resistor units into {} bodies", folded.mos_in, folded.mos_out, folded.units_in, folded.resistors_out);
+    println!("parasitic capacitance {:.1} fF kept of {:.1} fF", folded.capacitance_out * 1e15, folded.capacitance_in * 1e15);
     Ok(())
 }
 
@@ -225,6 +254,10 @@ fn dispatch(command: &str, args: &[String]) -> Result<(), String> {
         "check-resistors" => {
             let a = positional(command, args, 2)?;
             check_resistors(&a[0], &a[1])
+        }
+        "fold-extraction" => {
+            let a = positional(command, args, 2)?;
+            fold_extraction(&a[0], &a[1])
         }
         "tables" => tables_command(args),
         "plot" => {

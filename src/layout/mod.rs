@@ -4,6 +4,7 @@
 
 pub mod array;
 pub mod column;
+pub mod extracted;
 pub mod geometry;
 pub mod netlist;
 pub mod miller;

@@ -13,13 +13,20 @@ pub struct Instance {
     pub line: usize,
 }
 
+// a capacitor or resistor line that an extraction adds
+#[derive(Clone, Debug, PartialEq)]
+pub struct Parasitic {
+    pub name: String,
+    pub nets: [String; 2],
+    pub value: f64,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub instances: Vec<Instance>,
-    // capacitor and resistor lines an extraction adds, passed over
-    pub parasitics: usize,
+    pub parasitics: Vec<Parasitic>,
 }
 
 impl Instance {
@@ -86,16 +93,17 @@ pub fn parse(text: &str, file: &str) -> Result<Vec<Subckt>, String> {
                     return Err(fail("a .subckt inside another"));
                 }
                 let name = words.get(1).ok_or_else(|| fail("a .subckt with no name"))?;
-                open = Some(Subckt { name: name.to_string(), ports: words[2..].iter().map(|w| w.to_string()).collect(), instances: Vec::new(), parasitics: 0 });
+                open = Some(Subckt { name: name.to_string(), ports: words[2..].iter().map(|w| w.to_string()).collect(), instances: Vec::new(), parasitics: Vec::new() });
             }
             ".ends" => {
                 let done = open.take().ok_or_else(|| fail(".ends with no .subckt"))?;
                 all.push(done);
             }
             ".end" if open.is_none() => {}
-            _ if (keyword.starts_with('c') || keyword.starts_with('r')) && words.len() >= 4 => {
+            _ if (keyword.starts_with('c') || keyword.starts_with('r')) && words.len() == 4 => {
                 let subckt = open.as_mut().ok_or_else(|| fail("an element outside every .subckt"))?;
-                subckt.parasitics += 1;
+                let value = number(words[3]).ok_or_else(|| fail("a value that is no number"))?;
+                subckt.parasitics.push(Parasitic { name: words[0].to_string(), nets: [words[1].to_string(), words[2].to_string()], value });
             }
             _ if keyword.starts_with('x') => {
                 let subckt = open.as_mut().ok_or_else(|| fail("an instance outside every .subckt"))?;
@@ -156,7 +164,9 @@ mod tests {
         assert_eq!(all[0].instances[1].param("l"), Some(10.0));
 
         let extracted = parse(".subckt t A VSS\nX0 A VSS VSS res l=1\nC0 A VSS 1.5f\nR0 A A_1 2.0\n.ends t\n.end\n", "case").unwrap();
-        assert_eq!((extracted[0].instances.len(), extracted[0].parasitics), (1, 2));
+        assert_eq!((extracted[0].instances.len(), extracted[0].parasitics.len()), (1, 2));
+        assert_eq!(extracted[0].parasitics[0].nets, ["A", "VSS"].map(String::from));
+        assert!(parse(".subckt t A\nC0 A VSS lots\n.ends\n", "case").unwrap_err().contains(":2:"));
     }
 
     #[test]

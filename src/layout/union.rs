@@ -68,7 +68,7 @@ fn fold_strings(tile: &Subckt, faults: &mut Vec<String>) -> Subckt {
             line: first.line,
         });
     }
-    Subckt { name: tile.name.clone(), ports: tile.ports.clone(), instances: kept, parasitics: tile.parasitics }
+    Subckt { name: tile.name.clone(), ports: tile.ports.clone(), instances: kept, parasitics: tile.parasitics.clone() }
 }
 
 // Every difference between the block and the union of its tiles; empty when
