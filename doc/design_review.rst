@@ -260,10 +260,12 @@ compensation. Table 4 gives each finding's status in this repository.
      - The sizer models the loop gain of the network, so gain margin follows from
        gm_c, C_x and the capacitors. The PMOS-side capacitor is set from the
        rejection at 10 kHz with the device coupling beside it read back.
-     - Loop and PSRR benches at 27 points on the schematic (least gain margin
-       5.5 dB, least PSRR 64.3 dB). The extracted wiring capacitance is not
-       measured, as the buffer has no layout yet.
-     - open until extraction
+     - Loop and PSRR benches at 27 points, on the schematic and after extraction
+       (least gain margin 5.5 and 5.4 dB, least psrr_10k 64.4 and 62.7 dB). In
+       the top cell fp2 runs on a local met3 track among its four tiles, out of
+       the channel: 90.5 fF of wiring, 9.8 fF of it between tiles (report
+       "Class-AB buffer: rows after extraction").
+     - covered for the layout; the phase margin after extraction is open (N-15)
    * - DR-15
      - Each output device's loop devices are sized for a loop VGS sigma under 2 mV
        (1.89 mV for both loops, the lower stack and output devices weighted by the
@@ -389,8 +391,9 @@ seen in a sign-off run, an extraction or the compiler's own tests.
      - In output_pmos the output gate net na runs beside OUT for the length of the
        array: about 200 fF of wiring on na, 54.5 fF of it to OUT, across the output
        device from gate to drain. The sizer's model has no such term.
-     - Not fixed in the tile. The rows after extraction judge it.
-     - open until the rows after extraction
+     - Not fixed in the tile. After extraction na carries 304.7 fF, 56.8 fF of it
+       to OUT; removing it alone moves the least phase margin by 0.3 deg.
+     - judged after extraction (N-15)
    * - N-14
      - Magic's extraction of a MIM puts the met4-to-met3 overlap under each top
        plate in parallel with the device (17.9 fF on ccp, 106.7 fF on ccn), and
@@ -399,3 +402,13 @@ seen in a sign-off run, an extraction or the compiler's own tests.
      - Not fixed: the rows after extraction see about 5% more Miller capacitance
        than the kit's model for the drawn plates.
      - open until the rows after extraction
+   * - N-15
+     - After extraction the least phase margin is 49.9 deg at ff, -40 C, 3.0 V with
+       the output at VDD/2 (row 55 deg; 56.5 deg on the schematic). Without any
+       wiring the extracted netlist keeps 53.1 deg (junctions of the row-end
+       dummies and edge fingers, the MIM over-count); the 237 fF of wiring on the
+       output NMOS gate nb costs 5.8 deg, most of it in the output tiles' shared
+       tracks. The sizer models no wiring and asks only 3 deg beyond the row.
+     - Not fixed. Sizing for back-annotated wiring, and fewer tracks for the
+       output gates in the output tiles, are the fixes.
+     - open: ``dac_buffer:spec:phase_margin`` in ``signoff/pending``

@@ -26,6 +26,7 @@ The other targets are listed below.
 | --- | --- |
 | `make check-prediction` | compares the sizer's predictions with ngspice (section 3) |
 | `make check-resistors` | extracts the resistor tile and compares its unit strings with the schematic (section 4) |
+| `kudzu-sizer fold-extraction` | run by `make`: folds Magic's extraction of the top cell into the schematic's devices for the rows after extraction (section 4.8) |
 | `make charts` | redraws the design charts and copies them to `doc/charts/` |
 | `make clean` | removes `build/` and `target/` |
 
@@ -272,6 +273,21 @@ met3 tracks. The LEF is CLASS BLOCK with each pin on its own metal and every oth
 shape of met2, met3 and met4 under OBS, with li1 and met1 blocked whole. The sizes,
 route lengths, wiring capacitance and sign-off verdicts are given in the report
 "Class-AB buffer: top cell".
+
+### 4.8 Rows after extraction
+
+Every row is judged on the extraction of the top cell. `make` runs `signoff extract`
+on it and folds Magic's netlist with `kudzu-sizer fold-extraction`: parallel fingers
+become one device with m and mult set to their count and their junctions summed, and
+each resistor unit string becomes one body of the string's value, with every net and
+parasitic capacitor kept. Magic's own netlist holds 907 MOS and 196 resistor instances
+and ran one loop bench some 20 times slower. `signoff/dac_buffer.toml` points the top
+cell at the folded netlist, and the configuration's `folded` variable is emptied for
+`make`'s own extraction, so that one reads Magic's netlist. The figures of every row,
+schematic against extracted, and the wiring capacitance of the sensitive nets are given
+in the report "Class-AB buffer: rows after extraction". After extraction the phase
+margin falls to 49.9 deg at ff, -40 C, 3.0 V (row 55 deg) and is listed in
+`signoff/pending`; every other binding row is met.
 
 ## 5 gm/ID tables
 
