@@ -101,7 +101,27 @@ array carries a met2 track for every net. The capacitance on OUT and fn2 helps t
 margin. A fix must either size for the wiring (the sizer models none) or take the
 output gates' tracks out of the arrays' shared rows.
 
-## 5 Run cost
+## 5 Attempts on the phase margin
+
+Three attempts were made to win the phase margin back, each without loosening a row
+or a margin. Table 5 records them.
+
+| Attempt | Change | In the sizer's model | After extraction |
+| --- | --- | --- | --- |
+| 1 | The extracted capacitors of 5 fF or more (120 pairs of nets, 94.5% of the wiring) added to the sizer's network, and the search widened to 36 and then 112 candidates (cascode units 6 to 10, stack units 8 to 10, cascode L 0.5 to 1 um, output L 0.8 to 2 um, unit current 1.25 and 1.5 uA, cascode gm/ID 10 to 20, output and floating scales, IQ aim 60 to 80 uA) | no candidate meets every row; the best within the current margin has 53.6 deg, and every candidate of 57 deg or more draws 200.5 uA or more | not run, as the sizer stops |
+| 2 | Column reordered so the output tiles sit beside the NMOS cascodes (nb 237.0 to 205.3 fF, na 304.7 to 293.3 fF) | 52.8 deg | 50.28 deg at ff, -40 C, 3.0 V, 9 of 81 points below 55 deg |
+| 3 | Track pitch of the MOS arrays 0.8 to 1.2 um on top of attempt 2; fewer class-AB fingers; the na-OUT and nb-OUT coupling moved to the rails | 53.0, collapsing current and gain, and 52.4 deg | not run |
+
+With the wiring back-annotated the sizer's model reads 52.6 deg for the current design
+against 49.9 deg measured, about as optimistic as it is on the schematic (60.5 against
+56.5 deg). In that model halving the wiring on na and nb gives 55.8 deg, removing nb's
+57.8 deg and removing both 59.4 deg, the only case that meets the 58 deg the sizer asks.
+The phase margin therefore needs the class-AB and output devices placed so that the
+output gates carry far less wiring, while each class-AB loop stays one matched array.
+That placement was not built. Attempt 2 was not kept, because it turned the Miller tile
+so that ccp no longer faces the fp2 group (DR-14), for 0.4 deg.
+
+## 6 Run cost
 
 The spec group of the run above took 410 s wall on 8 cores while another sizing run
 shared them. The CPU of a CI run is given in the closing note of the issue and in
