@@ -128,7 +128,7 @@ def find_ring(ptap, dbu):
         where = box_text(largest.bbox(), dbu)
         if gap is None:
             raise Failed(f"no closed p-tap ring: the largest p-tap shape at {where} has no opening")
-        raise Failed(f"no closed p-tap ring: the largest p-tap shape at {where} has a gap of {um(gap)} um")
+        raise Failed(f"no closed p-tap ring: the largest p-tap shape at {where} has a gap of at most {um(gap)} um")
 
     # the outermost ring is the one with the largest hull
     return max(rings, key=lambda p: p.bbox().area())
