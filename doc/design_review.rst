@@ -81,19 +81,24 @@ this repository and passes in CI.
        finger. Its gate is on that net too, not on the rail, because sign-off drops a
        dummy only when its gate, source and drain are one net. VGS is then 0, so it
        stays off. Dummy rows have every terminal on the rail.
-     - LVS of ``nmos_pair``, ``pmos_pair`` and ``pmos_mirror`` in ``signoff run``.
-     - covered for the pair and mirror tiles; open for the cascode tiles, which are
-       not built
+     - LVS of the eight MOS tiles in ``signoff run``.
+     - covered for every MOS tile, the cascode and output tiles included
    * - DR-8
      - Seven fingers a side in two rows, or a 1:3 mirror in one row, cannot be
        centred.
      - blocks matching
-     - Every finger count is even. Pairs place ABBA over BAAB, and a mirror's second
-       row is its first turned by 180 deg, so no device needs an odd count.
-     - ``placement::tests`` places every count the rounding gives for pairs and for
-       mirrors of 1:1 to 1:8 and checks each centroid exactly; a seven-a-side case
-       is shown off centre.
-     - covered
+     - Each pair side has an even count, placed ABBA over BAAB. A ratio group's
+       second half of rows is its first turned by 180 deg, and one odd count is
+       allowed, its extra finger on the middle slot of an odd middle row. A ratio
+       group with two or more odd counts is refused by name.
+     - ``placement::tests`` places every even pair count to 200 a side and every
+       group of two to four devices of 1 to 10 fingers with at most one odd, at
+       every row count, and checks each centroid exactly; a seven-a-side case is
+       shown off centre and two odd counts are refused. ``tests/views.rs`` does
+       the same for the buffer's own groups and checks the drawn centroids.
+     - covered in the compiler; open in the sizer, whose rounding does not yet keep
+       a ratio group to one odd count (equal stacks or sources of an odd count
+       would give two), so such a sizing stops ``make`` at the tiles
    * - DR-9
      - 900 ngspice processes for the tables take 13 minutes on 8 cores, and a fault
        copy would repeat them.
@@ -255,10 +260,12 @@ compensation. Table 4 gives each finding's status in this repository.
      - The sizer models the loop gain of the network, so gain margin follows from
        gm_c, C_x and the capacitors. The PMOS-side capacitor is set from the
        rejection at 10 kHz with the device coupling beside it read back.
-     - Loop and PSRR benches at 27 points on the schematic (least gain margin
-       5.5 dB, least PSRR 64.3 dB). The extracted wiring capacitance is not
-       measured, as the buffer has no layout yet.
-     - open until extraction
+     - Loop and PSRR benches at 27 points, on the schematic and after extraction
+       (least gain margin 5.5 and 5.4 dB, least psrr_10k 64.4 and 62.7 dB). In
+       the top cell fp2 runs on a local met3 track among its four tiles, out of
+       the channel: 90.5 fF of wiring, 9.8 fF of it between tiles (report
+       "Class-AB buffer: rows after extraction").
+     - covered for the layout; the phase margin after extraction is open (N-15)
    * - DR-15
      - Each output device's loop devices are sized for a loop VGS sigma under 2 mV
        (1.89 mV for both loops, the lower stack and output devices weighted by the
@@ -339,3 +346,69 @@ Table 5. Each was seen in an ngspice run.
      - open: a larger reference and bias diode, and a model of that mismatch in the
        sizer's margin, are not built
 
+
+6 Findings of the tile layout
+=============================
+
+Drawing every device of the buffer in a tile found the cases in Table 6. Each was
+seen in a sign-off run, an extraction or the compiler's own tests.
+
+.. list-table:: Table 6. Findings of the tile layout
+   :header-rows: 1
+   :widths: 6 34 34 14
+
+   * - ID
+     - Failing case
+     - Fix
+     - Status
+   * - N-10
+     - An NMOS tile butted against a PMOS tile leaves 0.40 um from the P+ tap ring
+       to the HV n-well, where hvdifftap.20 asks 0.43 um. Neither DRC deck of
+       sign-off checks that rule: Magic uses the thin-oxide 0.13 um and the KLayout
+       deck has no such rule, so a butted column passed sign-off DRC.
+     - The column keeps the rule between stacked tiles, and the project's own rule
+       check (``own_rules``) holds the HV n-well 0.43 um off P+ taps and N+
+       diffusion, with cases at the limit and 5 nm past it.
+     - covered
+   * - N-11
+     - The two cascode bias diodes (mpcb, mncb, L = 0.8 um) as arrays of their own
+       in the bias tile left most of its 15,044 um2 empty, because the column is as
+       wide as its widest array.
+     - Each diode sits in the cascode tile it biases, one odd count in a ratio
+       group, so it also matches the cascodes' VGS. The bias tile is 10,379 um2.
+     - covered
+   * - N-12
+     - The bias mirrors feed single fingers (mpb1, mpn, mpcn, mncp, mn8, ms1 and
+       the nine-finger mpsn and mnsp), and no placement can centre several odd
+       counts. In the loose arrays they sit up to four slots off centre.
+     - The reference diodes (mpb2, mnr) take the centres and every even count is
+       centred exactly. A bias with two fingers for every unit, which would centre
+       all, was not built, because the unit's doubled gate and drain area lands on
+       the summing-stage nodes (DR-14).
+     - open: ``miss:dac_buffer:bias_centroids``; the supply-current mismatch row
+       (N-9) holds the effect
+   * - N-13
+     - In output_pmos the output gate net na runs beside OUT for the length of the
+       array: about 200 fF of wiring on na, 54.5 fF of it to OUT, across the output
+       device from gate to drain. The sizer's model has no such term.
+     - Not fixed in the tile. After extraction na carries 304.7 fF, 56.8 fF of it
+       to OUT; removing it alone moves the least phase margin by 0.3 deg.
+     - judged after extraction (N-15)
+   * - N-14
+     - Magic's extraction of a MIM puts the met4-to-met3 overlap under each top
+       plate in parallel with the device (17.9 fF on ccp, 106.7 fF on ccn), and
+       the sizer's plate leaves out the model's perimeter term (2.4% on ccp,
+       0.9% on ccn).
+     - Not fixed: the rows after extraction see about 5% more Miller capacitance
+       than the kit's model for the drawn plates.
+     - open until the rows after extraction
+   * - N-15
+     - After extraction the least phase margin is 49.9 deg at ff, -40 C, 3.0 V with
+       the output at VDD/2 (row 55 deg; 56.5 deg on the schematic). Without any
+       wiring the extracted netlist keeps 53.1 deg (junctions of the row-end
+       dummies and edge fingers, the MIM over-count); the 237 fF of wiring on the
+       output NMOS gate nb costs 5.8 deg, most of it in the output tiles' shared
+       tracks. The sizer models no wiring and asks only 3 deg beyond the row.
+     - Not fixed. Sizing for back-annotated wiring, and fewer tracks for the
+       output gates in the output tiles, are the fixes.
+     - open: ``dac_buffer:spec:phase_margin`` in ``signoff/pending``

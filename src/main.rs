@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use kudzu_sizer::gmid::{plot, sweep, tables};
-use kudzu_sizer::layout::tiles;
+use kudzu_sizer::layout::{extracted, netlist, resistor_check, tiles};
 use kudzu_sizer::publish;
 use kudzu_sizer::sizing::{prediction, sizer};
 
@@ -22,6 +22,8 @@ commands:
   tables            sweep the gm/ID tables with ngspice
   plot              draw the design charts of the typical tables
   check-prediction  compare the sizer's predictions with ngspice
+  check-resistors   compare extracted resistor strings with the schematic
+  fold-extraction   fold an extraction's fingers and unit strings into devices
   help COMMAND      the arguments of one command
 
   kudzu-sizer --version";
@@ -31,7 +33,7 @@ struct Command {
     help: &'static str,
 }
 
-const COMMANDS: [Command; 5] = [
+const COMMANDS: [Command; 7] = [
     Command {
         name: "size",
         help: "usage: kudzu-sizer size DESIGN.toml LIMITS.toml TABLEDIR OUTDIR
@@ -50,8 +52,11 @@ previous outputs in OUTDIR as they were.
         name: "tiles",
         help: "usage: kudzu-sizer tiles SIZES.toml OUTDIR
 
-Draws every matched tile of the sizing database and writes its GDS, LEF,
-netlist and placement report to OUTDIR, then prints each tile's area.
+Draws every tile of the sizing database (the matched MOS arrays, the
+resistor strings, the Miller plates and the bias) and writes its GDS, LEF,
+netlist and placement report to OUTDIR. Then places and routes the tiles in
+the top cell dac_buffer with its guard ring and writes its GDS, LEF and
+floorplan report (dac_buffer.placement.txt). Prints each cell's area.
 
   SIZES.toml    sizing database written by `kudzu-sizer size`
   OUTDIR        output folder, made when missing",
@@ -93,6 +98,32 @@ and fails for a figure more than 20% from ngspice (10% for the current).
 
   BUILDDIR      folder written by `kudzu-sizer size`",
     },
+    Command {
+        name: "check-resistors",
+        help: "usage: kudzu-sizer check-resistors EXTRACTED SCHEMATIC
+
+Follows each resistor of the schematic netlist as a string of res_xhigh_po
+units between its two end nets in the extracted netlist, and compares the
+units in series (exactly) and each unit's width and length (within 1%).
+Units with both ends on one net are taken as dummies. Prints what it found
+for every resistor, and fails naming the resistor, the figure and both values.
+
+  EXTRACTED     netlist of `signoff extract CONFIG resistors`
+  SCHEMATIC     the tile's netlist written by `kudzu-sizer tiles`",
+    },
+    Command {
+        name: "fold-extraction",
+        help: "usage: kudzu-sizer fold-extraction EXTRACTED OUT
+
+Writes Magic's extraction of a block with its parallel fingers folded into
+one device each (m and mult set to the finger count, junctions summed) and
+each res_xhigh_po unit string folded into one body of the string's value at
+the typical sheet. Every net and every parasitic capacitor is kept; one on a
+string's inner net moves to the nearer end of the string.
+
+  EXTRACTED     netlist of `signoff extract CONFIG CELL`
+  OUT           folded netlist, written whole or not at all",
+    },
 ];
 
 fn help_of(name: &str) -> Option<&'static str> {
@@ -119,9 +150,26 @@ fn positional<'a>(command: &str, args: &'a [String], count: usize) -> Result<&'a
 // ----------------------------------------------------------------------------
 
 fn tiles_command(sizes: &str, out: &str) -> Result<(), String> {
-    for v in tiles::write(Path::new(sizes), Path::new(out))? {
+    let (views, whole) = tiles::write(Path::new(sizes), Path::new(out))?;
+    for v in &views {
         println!("{:<14} {:>10.1} um2", v.name, v.area_um2);
     }
+    println!("{:<14} {:>10.1} um2", whole.top.cell.name, whole.top.cell.area_um2());
+    Ok(())
+}
+
+fn fold_extraction(input: &str, output: &str) -> Result<(), String> {
+    let text = std::fs::read_to_string(input).map_err(|e| format!("cannot read {input}: {e}"))?;
+    let mut all = netlist::parse(&text, input)?;
+    if all.len() != 1 {
+        return Err(format!("{input}: {} subcircuits, not one block", all.len()));
+    }
+    let folded = extracted::fold(&all.remove(0))?;
+    let path = Path::new(output);
+    let name = path.file_name().and_then(|n| n.to_str()).ok_or_else(|| format!("{output}: not a file name"))?;
+    publish::files(path.parent().unwrap_or(Path::new(".")), &[(name.to_string(), folded.text.as_str())])?;
+    println!("{} MOS fingers into {} devices, {} resistor units into {} bodies", folded.mos_in, folded.mos_out, folded.units_in, folded.resistors_out);
+    println!("parasitic capacitance {:.1} fF kept of {:.1} fF", folded.capacitance_out * 1e15, folded.capacitance_in * 1e15);
     Ok(())
 }
 
@@ -171,6 +219,22 @@ fn check_prediction(folder: &str) -> Result<(), String> {
     }
 }
 
+fn check_resistors(extracted: &str, schematic: &str) -> Result<(), String> {
+    let drawn = resistor_check::read(Path::new(extracted))?;
+    let wanted = resistor_check::read(Path::new(schematic))?;
+    let outcome = resistor_check::check(&drawn, &wanted, resistor_check::TOLERANCE)?;
+    for line in &outcome.lines {
+        println!("{line}");
+    }
+    if outcome.faults.is_empty() {
+        return Ok(());
+    }
+    for fault in &outcome.faults {
+        println!("fail {fault}");
+    }
+    Err(format!("the resistor strings differ from the schematic in {} places", outcome.faults.len()))
+}
+
 fn dispatch(command: &str, args: &[String]) -> Result<(), String> {
     match command {
         "size" => {
@@ -186,6 +250,14 @@ fn dispatch(command: &str, args: &[String]) -> Result<(), String> {
         "check-prediction" => {
             let a = positional(command, args, 1)?;
             check_prediction(&a[0])
+        }
+        "check-resistors" => {
+            let a = positional(command, args, 2)?;
+            check_resistors(&a[0], &a[1])
+        }
+        "fold-extraction" => {
+            let a = positional(command, args, 2)?;
+            fold_extraction(&a[0], &a[1])
         }
         "tables" => tables_command(args),
         "plot" => {

@@ -6,10 +6,11 @@ use std::f64::consts::PI;
 use std::fmt::Write;
 
 use crate::kit::Polarity;
-use crate::kit::passives::{CAPACITOR_MODEL, MIM_F_PER_UM2, RESISTOR_MODEL};
+use crate::kit::passives::{CAPACITOR_MODEL, CAPACITOR_SHORT_NAME, MIM_F_PER_UM2, RESISTOR_MODEL};
 use crate::sizing::design::Design;
 use crate::sizing::model::{resistor_length, Env, ResistorModel};
 use crate::sizing::network::{Complex, Network, Oriented};
+use crate::sizing::strings;
 
 // ----------------------------------------------------------------------------
 // Topology
@@ -28,14 +29,32 @@ pub struct Part {
     pub fingers: u32,
 }
 
+// A resistor is a series string of units. Until the block's unit is chosen
+// each one is a single body of the length its wanted value needs.
 #[derive(Clone, Debug)]
 pub struct Resistor {
     pub name: &'static str,
     pub role: &'static str,
     pub nets: [&'static str; 2],
     pub width: f64,
-    pub length: f64,
-    pub ohms: f64,
+    pub unit_length: f64,
+    pub units: u32,
+    pub wanted: f64,
+}
+
+impl Resistor {
+    fn single(name: &'static str, role: &'static str, nets: [&'static str; 2], width: f64, ohms: f64) -> Resistor {
+        Resistor { name, role, nets, width, unit_length: resistor_length(width, ohms), units: 1, wanted: ohms }
+    }
+
+    // drawn value at the typical sheet
+    pub fn ohms(&self) -> f64 {
+        strings::string_value(self.width, self.unit_length, self.units)
+    }
+
+    pub fn at(&self, env: &Env, model: ResistorModel) -> f64 {
+        self.units as f64 * env.resistance_with(model, self.width, self.unit_length)
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -90,6 +109,17 @@ pub const SWING_MARGIN: f64 = 0.15; // V from a rail at the swing rows
 pub const STARTUP_OHMS: f64 = 3.0e6;
 pub const DIVIDER_OHMS: f64 = 3.6e6;
 pub const DIVIDER_RATIO: f64 = 0.47;
+// Every resistor is drawn 0.69 um wide, the narrowest of the kit's fixed
+// widths without the model's current-crowding term. Against 0.35 um it gives
+// the poly CD less than half its share of each value and about 4.6 times the
+// area per ohm for mismatch, which keeps the reference resistor rb, and so
+// every bias current, closer to its sizing. It costs about twice the area of
+// 0.35 um units.
+pub const RESISTOR_WIDTH: f64 = 0.69;
+// Each resistor is a whole number of units within 1% of its sized value.
+// Units under 4 um would leave the two heads over 1.5% of a unit.
+pub const RESISTOR_TOLERANCE: f64 = 0.01;
+pub const SHORTEST_UNIT_UM: f64 = 4.0;
 // Source drops at tt, where the thick-oxide devices' gds has flattened out
 pub const DROP_TOP: f64 = 0.5;
 pub const DROP_BOTTOM: f64 = 0.4;
@@ -121,8 +151,18 @@ impl Sizing {
 
     fn set_resistor(&mut self, name: &str, ohms: f64) {
         let r = self.resistors.iter_mut().find(|r| r.name == name).unwrap();
-        r.ohms = ohms;
-        r.length = resistor_length(r.width, ohms);
+        *r = Resistor::single(r.name, r.role, r.nets, r.width, ohms);
+    }
+
+    // one unit length for the block, and each resistor's count of it
+    fn draw_resistors(&mut self) -> Result<(), String> {
+        let wanted: Vec<f64> = self.resistors.iter().map(|r| r.wanted).collect();
+        let chosen = strings::choose(RESISTOR_WIDTH, &wanted, RESISTOR_TOLERANCE, SHORTEST_UNIT_UM)?;
+        for (r, count) in self.resistors.iter_mut().zip(chosen.counts) {
+            r.unit_length = chosen.length;
+            r.units = count;
+        }
+        Ok(())
     }
 
     pub fn top_units(&self) -> u32 {
@@ -307,7 +347,7 @@ pub fn bench(s: &Sizing, env: &Env, model: ResistorModel, level: f64, load: Load
         n.mos(p.name, p.polarity, p.length, s.width(p.name), p.nets);
     }
     for r in &s.resistors {
-        n.resistor(r.name, env.resistance_with(model, r.width, r.length), r.nets);
+        n.resistor(r.name, r.at(env, model), r.nets);
     }
     for c in &s.capacitors {
         n.capacitor(c.name, env.capacitance(c.side, c.side), c.nets);
@@ -330,7 +370,7 @@ pub fn guess(s: &Sizing, env: &Env, network: &Network, level: f64) -> Result<Vec
         let p = s.part(name);
         env.vgs_for(p.polarity, p.length, s.width(name), current, 1.0, vsb)
     };
-    let r = |name: &str| s.resistor(name).ohms;
+    let r = |name: &str| s.resistor(name).ohms();
     let i_ref = REFERENCE_FINGERS as f64 * u;
     let nr = i_ref * r("rb");
     let nb1 = nr.min(1.5);
@@ -767,14 +807,14 @@ pub fn build(knobs: &Knobs, design: &Design, tt: &Env, slowest: &dyn Slowest, ai
     let vgs_ref = tt.vgs_for(N, knobs.l_source, sizing.width("mb1"), i_ref, 1.6, 0.0)?;
     let (_, source) = tt.at_current(P, knobs.l_source, fw, u, 0.5, 0.0)?;
     let r_cascode = (source.vdsat + 0.1) / u;
-    let res = |name, role, nets, width: f64, ohms: f64| Resistor { name, role, nets, width, length: resistor_length(width, ohms), ohms };
+    let res = |name, role, nets, ohms: f64| Resistor::single(name, role, nets, RESISTOR_WIDTH, ohms);
     sizing.resistors = vec![
-        res("rb", "reference", ["nr", "VSS"], 0.69, vgs_ref / i_ref),
-        res("rsu", "startup", ["VDD", "ns"], 0.35, STARTUP_OHMS),
-        res("rcn", "cascode_bias", ["ncr", "VSS"], 0.69, r_cascode),
-        res("rcp", "cascode_bias", ["VDD", "pcr"], 0.69, r_cascode),
-        res("rv1", "switch_reference", ["VDD", "vref"], 0.35, DIVIDER_OHMS * (1.0 - DIVIDER_RATIO)),
-        res("rv2", "switch_reference", ["vref", "VSS"], 0.35, DIVIDER_OHMS * DIVIDER_RATIO),
+        res("rb", "reference", ["nr", "VSS"], vgs_ref / i_ref),
+        res("rsu", "startup", ["VDD", "ns"], STARTUP_OHMS),
+        res("rcn", "cascode_bias", ["ncr", "VSS"], r_cascode),
+        res("rcp", "cascode_bias", ["VDD", "pcr"], r_cascode),
+        res("rv1", "switch_reference", ["VDD", "vref"], DIVIDER_OHMS * (1.0 - DIVIDER_RATIO)),
+        res("rv2", "switch_reference", ["vref", "VSS"], DIVIDER_OHMS * DIVIDER_RATIO),
     ];
     sizing.capacitors = miller(1.0e-12, 1.0e-12);
 
@@ -786,12 +826,15 @@ pub fn build(knobs: &Knobs, design: &Design, tt: &Env, slowest: &dyn Slowest, ai
         let v = |net: &str| solved.voltages[b.network.index(net).unwrap()];
         let top_drop = tt.point.vdd - v("fp2");
         let bottom_drop = v("fn2");
-        let rcp = sizing.resistor("rcp").ohms + (DROP_TOP - top_drop) / u;
-        let rcn = sizing.resistor("rcn").ohms + (DROP_BOTTOM - bottom_drop) / u;
+        let rcp = sizing.resistor("rcp").wanted + (DROP_TOP - top_drop) / u;
+        let rcn = sizing.resistor("rcn").wanted + (DROP_BOTTOM - bottom_drop) / u;
         sizing.set_resistor("rcp", rcp.max(10e3));
         sizing.set_resistor("rcn", rcn.max(10e3));
         last = Some(solved.voltages);
     }
+
+    // every later step sees the resistors as drawn
+    sizing.draw_resistors()?;
 
     // Stack devices widened from the mismatch floor until the output
     // quiescent current at tt falls to the aim; wider stacks give less.
@@ -922,8 +965,12 @@ pub fn netlist(s: &Sizing) -> String {
         )
         .unwrap();
     }
+    // One body of each string's drawn value: 184 unit instances made the
+    // benches ten times slower and drove some operating points to false roots.
     for r in &s.resistors {
-        writeln!(text, "X{} {} {} VSS {RESISTOR_MODEL} W={} L={}", r.name, r.nets[0], r.nets[1], number(r.width), number(r.length)).unwrap();
+        let length = strings::equivalent_length(r.width, r.unit_length, r.units);
+        writeln!(text, "* {}: {} units of {} by {} um, as one body of their value", r.name, r.units, number(r.width), number(r.unit_length)).unwrap();
+        writeln!(text, "X{} {} {} VSS {RESISTOR_MODEL} W={} L={}", r.name, r.nets[0], r.nets[1], number(r.width), number(length)).unwrap();
     }
     for c in &s.capacitors {
         writeln!(text, "X{} {} {} {CAPACITOR_MODEL} W={} L={}", c.name, c.nets[0], c.nets[1], number(c.side), number(c.side)).unwrap();
@@ -932,12 +979,33 @@ pub fn netlist(s: &Sizing) -> String {
     text
 }
 
-// the matched tiles the array compiler draws
-pub const TILES: [(&str, &str, [&str; 2]); 3] = [
-    ("nmos_pair", "pair", ["mnip", "mnin"]),
-    ("pmos_pair", "pair", ["mpip", "mpin"]),
-    ("pmos_mirror", "mirror", ["mp1", "mp2"]),
+// Tiles the compiler draws, by kind: a pair is ABBA over BAAB, a ratio group
+// one common-centroid array of one polarity and length, miller the two
+// plates, and bias one loose array for each model and length. The cascode
+// bias diodes sit with the cascodes they bias. In a loose array the first
+// single finger takes the centre, so the bias list starts with the two
+// reference diodes.
+pub const TILES: &[(&str, &str, &[&str])] = &[
+    ("nmos_pair", "pair", &["mnip", "mnin"]),
+    ("pmos_pair", "pair", &["mpip", "mpin"]),
+    ("pmos_sources", "ratio", &["mp1", "mp2", "mpi1", "mpi2", "mpd"]),
+    ("nmos_sources", "ratio", &["mn1", "mn2"]),
+    ("pmos_cascodes", "ratio", &["mpc1", "mpc2", "mpcb"]),
+    ("nmos_cascodes", "ratio", &["mnc1", "mnc2", "mncb"]),
+    ("output_pmos", "ratio", &["mop", "msp1", "msp2", "mab1", "mfp"]),
+    ("output_nmos", "ratio", &["mon", "msn1", "msn2", "mab2", "mfn"]),
+    ("resistors", "resistors", &["rb", "rcn", "rcp", "rsu", "rv1", "rv2"]),
+    ("miller", "miller", &["ccp", "ccn"]),
+    (
+        "bias",
+        "bias",
+        &["mpb2", "mnr", "mpb1", "mpn", "mpcn", "mpsn", "mpt", "msw", "mncp", "mnsp", "mn6", "mn7", "mn8", "mb1", "mb2", "ms3", "ms1"],
+    ),
 ];
+
+fn quoted(items: &[&str]) -> String {
+    items.iter().map(|i| format!("\"{i}\"")).collect::<Vec<_>>().join(", ")
+}
 
 pub fn sizes_toml(s: &Sizing) -> String {
     let mut text = String::new();
@@ -946,18 +1014,21 @@ pub fn sizes_toml(s: &Sizing) -> String {
     for p in &s.parts {
         let model = p.polarity.short_name();
         writeln!(text, "[[device]]\nname    = \"{}\"\nrole    = \"{}\"\nmodel   = \"{model}\"", p.name, p.role).unwrap();
-        writeln!(text, "w_um    = {}\nl_um    = {}\nfingers = {}\n", number(p.fingers as f64 * s.finger_width), number(p.length), p.fingers).unwrap();
+        writeln!(text, "w_um    = {}\nl_um    = {}\nfingers = {}", number(p.fingers as f64 * s.finger_width), number(p.length), p.fingers).unwrap();
+        writeln!(text, "nets    = [{}]\n", quoted(&p.nets)).unwrap();
     }
     for r in &s.resistors {
-        writeln!(text, "[[resistor]]\nname  = \"{}\"\nrole  = \"{}\"\nmodel = \"res_xhigh_po\"", r.name, r.role).unwrap();
-        writeln!(text, "w_um  = {}\nl_um  = {}\nvalue = {:.1}\n", number(r.width), number(r.length), r.ohms).unwrap();
+        writeln!(text, "[[resistor]]\nname      = \"{}\"\nrole      = \"{}\"\nmodel     = \"res_xhigh_po\"", r.name, r.role).unwrap();
+        writeln!(text, "nets      = [\"{}\", \"{}\"]\nw_um      = {}\nunit_l_um = {}", r.nets[0], r.nets[1], number(r.width), number(r.unit_length)).unwrap();
+        writeln!(text, "units     = {}\nvalue     = {:.1}\nwanted    = {:.1}\n", r.units, r.ohms(), r.wanted).unwrap();
     }
     for c in &s.capacitors {
-        writeln!(text, "[[capacitor]]\nname  = \"{}\"\nrole  = \"{}\"\nmodel = \"cap_mim_m3_1\"", c.name, c.role).unwrap();
+        writeln!(text, "[[capacitor]]\nname  = \"{}\"\nrole  = \"{}\"\nmodel = \"{CAPACITOR_SHORT_NAME}\"", c.name, c.role).unwrap();
+        writeln!(text, "nets  = [\"{}\", \"{}\"]", c.nets[0], c.nets[1]).unwrap();
         writeln!(text, "w_um  = {}\nl_um  = {}\nvalue = {:.4e}\n", number(c.side), number(c.side), c.farads).unwrap();
     }
     for (name, kind, devices) in TILES {
-        writeln!(text, "[[tile]]\nname    = \"{name}\"\nkind    = \"{kind}\"\ndevices = [\"{}\", \"{}\"]\n", devices[0], devices[1]).unwrap();
+        writeln!(text, "[[tile]]\nname    = \"{name}\"\nkind    = \"{kind}\"\ndevices = [{}]\n", quoted(devices)).unwrap();
     }
     text
 }
@@ -980,6 +1051,86 @@ mod tests {
         assert_eq!(fingers_for_sigma(Polarity::N, 2.0, 6.0, 0.9e-3), 7);
         let sigma = vgs_sigma(Polarity::N, 100.0, 1.0);
         assert!((sigma - 0.82e-3).abs() < 1e-9, "{sigma}");
+    }
+
+    fn sample() -> Sizing {
+        let knobs = Knobs {
+            unit_a: 1.5e-6,
+            tail_units: 8,
+            top_units: 8,
+            stack_units: 9,
+            l_source: 2.0,
+            l_cascode: 0.8,
+            l_output: 1.0,
+            output_scale: 1.0,
+            floating_scale: 0.25,
+            class_ab_share: 1.0,
+            cascode_gm_id: 13.0,
+            iq_aim: 70e-6,
+        };
+        let fingers = Fingers {
+            bias_n: 1,
+            bias_p: 1,
+            cascode_n: 2,
+            cascode_p: 4,
+            stack_n: 16,
+            stack_p: 28,
+            class_ab_n: 16,
+            class_ab_p: 28,
+            floating_n: 4,
+            floating_p: 7,
+            output_n: 18,
+            output_p: 66,
+            input_n: 12,
+            input_p: 24,
+        };
+        Sizing {
+            parts: parts(&knobs, &fingers),
+            knobs,
+            finger_width: 6.0,
+            resistors: [("rb", ["nr", "VSS"], 13), ("rcn", ["ncr", "VSS"], 7), ("rcp", ["VDD", "pcr"], 8), ("rsu", ["VDD", "ns"], 71), ("rv1", ["VDD", "vref"], 45), ("rv2", ["vref", "VSS"], 40)]
+                .into_iter()
+                .map(|(name, nets, units)| Resistor { name, role: "bias", nets, width: 0.69, unit_length: 13.345, units, wanted: units as f64 * 4.2e4 })
+                .collect(),
+            capacitors: miller(0.37e-12, 2.4e-12),
+            load_farads: 20e-12,
+            load_ohms: 10e3,
+            body_factors: [0.2, 0.2],
+        }
+    }
+
+    // each tile one polarity and one length, every device in one tile at most
+    #[test]
+    fn tiles_hold_devices_that_can_share_an_array() {
+        let s = sample();
+        let mut seen = Vec::new();
+        for (name, kind, devices) in TILES.iter().filter(|(_, kind, _)| !["miller", "bias", "resistors"].contains(kind)) {
+            let first = s.part(devices[0]);
+            for device in devices.iter() {
+                let p = s.part(device);
+                assert_eq!((p.polarity, p.length), (first.polarity, first.length), "{name} ({kind}): {device}");
+                assert_eq!(p.nets[3], p.polarity.rail(), "{name}: {device}");
+                assert!(!seen.contains(device), "{device} in two tiles");
+                seen.push(*device);
+            }
+        }
+    }
+
+    #[test]
+    fn sizing_database_reads_back_as_tiles() {
+        let path = std::env::temp_dir().join(format!("kudzu_sizes_{}.toml", std::process::id()));
+        std::fs::write(&path, sizes_toml(&sample())).unwrap();
+        let tiles = crate::sizing::design::load_tiles(&path);
+        std::fs::remove_file(&path).unwrap();
+        let tiles = tiles.unwrap();
+        assert_eq!(tiles.len(), TILES.len());
+        let arrays = tiles.iter().filter_map(|t| match t {
+            crate::sizing::design::Tile::Array(array) => Some(array),
+            _ => None,
+        });
+        let mfp = arrays.flat_map(|t| &t.devices).find(|d| d.name == "mfp").unwrap();
+        assert_eq!(mfp.nets, ["lb", "vabp", "la", "VDD"].map(String::from));
+        assert_eq!(mfp.fingers, 7);
     }
 
     #[test]
