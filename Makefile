@@ -12,8 +12,9 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 SIZED   := $(BUFFER)/sizes.toml $(BUFFER)/predicted.toml $(BUFFER)/dac_buffer.spice
 EXTRACT := build/extracted
 JOBS    ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
-.PHONY: all test cargo-test signoff charts check-prediction check-resistors clean
+.PHONY: all test cargo-test signoff charts check-prediction check-resistors check-guard-ring clean
 
 all: $(TABLES) $(CHARTS) $(SIZED) $(BUFFER)/tiles.stamp $(BUFFER)/dac_buffer.extracted.spice
 
@@ -83,11 +84,16 @@ check-resistors: $(BUFFER)/tiles.stamp
 	signoff extract --out $(EXTRACT)/logs signoff/dac_buffer.toml resistors
 	$(SIZER) check-resistors $(EXTRACT)/resistors.spice $(BUFFER)/resistors.spice
 
+# LVS cannot see the outer guard ring, since every tile ties the substrate on
+# its own, so this check reads the block's GDS with KLayout.
+check-guard-ring: $(BUFFER)/tiles.stamp
+	$(PYTHON_EXE) checks/guard_ring.py $(BUFFER)/dac_buffer.gds dac_buffer
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: cargo-test check-prediction check-resistors signoff
+test: cargo-test check-prediction check-resistors check-guard-ring signoff
 
 cargo-test: all
 	$(call TIMED,$(CARGO) test --release --locked)

@@ -40,10 +40,15 @@ this repository and passes in CI.
    * - DR-3
      - LVS cannot see the outer guard ring, since every tile ties its own substrate.
      - blocks a fault
-     - Own check ``make check-guard-ring`` for one closed VSS p-tap ring.
-     - Unit cases for a one-grid gap, a ring on another net and tile rings alone;
-       ``no_guard_ring`` fault.
-     - open until the buffer layout and the check are built
+     - Own check ``make check-guard-ring`` (KLayout Python on the block's GDS): one
+       closed p-tap ring with li1, met1 and contacts, reaching the VSS pin through
+       metal and no other pin, with every shape of the block in its opening.
+     - ``tests/guard_ring.rs``: a one-grid gap, a ring on VDD, tile rings alone, a
+       met1 shape outside and an implant 5 nm past its reach fail; a missing and a
+       garbled GDS fail; the ring as drawn by the compiler (949.896 um2, 3,166.32 um
+       of perimeter) reads back the same. The ``no_guard_ring`` fault fails the
+       check in ``signoff run``.
+     - covered
    * - DR-4
      - A fault whose target row is unmet cannot be caught, and a sizer that halves Cc
        inside its search sizes around the fault.

@@ -7,7 +7,8 @@ use std::process::Command;
 
 use kudzu_sizer::kit::Layer;
 use kudzu_sizer::layout::geometry::{Cell, Rect};
-use kudzu_sizer::layout::views;
+use kudzu_sizer::layout::{tiles, views};
+use kudzu_sizer::sizing::design;
 
 const CASES: &str = "tests/cases/guard_ring";
 
@@ -68,6 +69,18 @@ fn a_closed_ring_on_vss_passes() {
     assert!(text.contains("width     left 0.600 um, right 0.600 um, bottom 0.600 um, top 0.600 um"), "{text}");
 }
 
+// the outer ring is found whichever ring the GDS holds first, and a marker
+// layer may reach 2 um past the ring, no further
+#[test]
+fn ring_order_and_marker_reach() {
+    for case in ["nested_first", "nested_last", "marker_near"] {
+        let (passed, text) = check(&case_gds(case));
+        assert!(passed && text.contains("ring      (0.000, 0.000) to (20.000, 20.000) um"), "{case}:\n{text}");
+    }
+    let (passed, text) = check(&case_gds("marker_far"));
+    assert!(!passed && text.contains("lie beyond the ring"), "{text}");
+}
+
 #[test]
 fn each_broken_ring_fails() {
     for (case, says) in [
@@ -91,4 +104,25 @@ fn a_missing_or_garbled_gds_fails() {
     std::fs::write(&garbled, b"this is not a GDS stream\n").unwrap();
     let (passed, text) = check(&garbled);
     assert!(!passed && text.contains("cannot read the GDS"), "{text}");
+}
+
+// The ring as the compiler drew it, against what the check reads back from
+// the GDS of the whole buffer
+#[test]
+fn the_buffers_ring_reads_back_as_drawn() {
+    let sized = design::load_tiles(Path::new("tests/cases/sizes_tiles.toml")).unwrap();
+    let whole = tiles::build_top(&tiles::build(&sized).unwrap()).unwrap();
+    let (outer, inner) = whole.top.ring.expect("the top cell has no guard ring");
+    let area = (outer.width() * outer.height() - inner.width() * inner.height()) as f64 * 1e-6;
+    let perimeter = 2.0 * (outer.width() + outer.height() + inner.width() + inner.height()) as f64 * 1e-3;
+
+    let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join("guard_buffer.gds");
+    std::fs::write(&path, &whole.gds).unwrap();
+    let (passed, text) = check(&path);
+    assert!(passed, "{text}");
+    let line = text.lines().find(|l| l.starts_with("area")).expect("no area line");
+    let figures: Vec<f64> = line.split_whitespace().filter_map(|w| w.trim_end_matches(',').parse().ok()).collect();
+    assert_eq!(figures.len(), 2, "{line}");
+    assert!((figures[0] - area).abs() < 1e-3, "area {} read, {area} drawn", figures[0]);
+    assert!((figures[1] - perimeter).abs() < 1e-3, "perimeter {} read, {perimeter} drawn", figures[1]);
 }

@@ -26,6 +26,7 @@ The other targets are listed below.
 | --- | --- |
 | `make check-prediction` | compares the sizer's predictions with ngspice (section 3) |
 | `make check-resistors` | extracts the resistor tile and compares its unit strings with the schematic (section 4) |
+| `make check-guard-ring` | reads the buffer's GDS with KLayout (`$PYTHON_EXE`) and demands one closed VSS guard ring around every shape (section 4.7) |
 | `kudzu-sizer fold-extraction` | run by `make`: folds Magic's extraction of the top cell into the schematic's devices for the rows after extraction (section 4.8) |
 | `make charts` | redraws the design charts and copies them to `doc/charts/` |
 | `make clean` | removes `build/` and `target/` |
@@ -273,6 +274,19 @@ met3 tracks. The LEF is CLASS BLOCK with each pin on its own metal and every oth
 shape of met2, met3 and met4 under OBS, with li1 and met1 blocked whole. The sizes,
 route lengths, wiring capacitance and sign-off verdicts are given in the report
 "Class-AB buffer: top cell".
+
+LVS cannot see the outer ring, because every tile ties the substrate on its own and a
+tap is a wire to netgen. `make check-guard-ring` (`checks/guard_ring.py`, run with
+`$PYTHON_EXE` on `build/dac_buffer/dac_buffer.gds`) therefore reads the GDS: it takes the
+P+ tap shape with an opening whose outline is largest as the outer ring, and fails unless
+that ring is closed, carries li1, met1, licon and mcon, reaches the VSS pin through
+metal and no other pin, and holds every shape of the block in its opening (implants and
+markers may reach 2 um past it). It prints the ring, its opening, the width of each
+side, the ring's area and perimeter and the pins it reaches, and every failure on a line
+that starts with `GUARD RING FAIL`. The `no_guard_ring` fault of `signoff/dac_buffer.toml`
+builds the buffer without the ring and must fail the check. The cases of
+`tests/guard_ring.rs` are rectangle lists in `tests/cases/guard_ring/`, written by
+`write_cases.py` there and turned into GDS by the test.
 
 ### 4.8 Rows after extraction
 
