@@ -2,11 +2,12 @@
 // resistor_tile.rs  resistor tile views and the resistor string check
 // ----------------------------------------------------------------------------
 
+mod common;
+
 use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use gds21::{GdsElement, GdsLibrary};
 use kudzu_sizer::layout::resistor_check::{self, Outcome, TOLERANCE};
 use kudzu_sizer::layout::{own_rules, resistors, tiles};
 use kudzu_sizer::sizing::design;
@@ -123,21 +124,9 @@ fn views() -> Vec<tiles::TileViews> {
 fn gds_holds_the_resistor_stack_and_port_labels() {
     let views = views();
     assert_eq!(views.len(), 1);
-    let library = GdsLibrary::from_bytes(views[0].gds.clone()).unwrap();
-    let mut layers = BTreeSet::new();
-    let mut labels = BTreeSet::new();
-    for element in &library.structs[0].elems {
-        match element {
-            GdsElement::GdsBoundary(b) => {
-                layers.insert((b.layer, b.datatype));
-            }
-            GdsElement::GdsTextElem(t) => {
-                assert_eq!((t.layer, t.texttype), (69, 5));
-                labels.insert(t.string.clone());
-            }
-            other => panic!("unexpected element {other:?}"),
-        }
-    }
+    let (layers, placed) = common::gds_layers_and_labels(&views[0].name, &views[0].gds);
+    assert!(placed.iter().all(|(_, layer, kind)| (*layer, *kind) == (69, 5)), "{placed:?}");
+    let labels: BTreeSet<String> = placed.into_iter().map(|(text, _, _)| text).collect();
     assert_eq!(labels, BTreeSet::from(["x".to_string(), "VDD".into(), "y".into(), "VSS".into()]));
     for layer in [(66, 20), (66, 13), (79, 20), (94, 20), (95, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (65, 44), (75, 20), (235, 4)] {
         assert!(layers.contains(&layer), "no {layer:?}");

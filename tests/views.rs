@@ -2,6 +2,8 @@
 // views.rs         tile views read back, design file errors
 // ----------------------------------------------------------------------------
 
+mod common;
+
 use std::collections::BTreeSet;
 use std::path::Path;
 
@@ -36,23 +38,7 @@ fn array_tiles() -> Vec<ArrayTile> {
 }
 
 fn gds_layers_and_labels(view: &tiles::TileViews) -> (BTreeSet<(i16, i16)>, BTreeSet<(String, i16, i16)>) {
-    let library = GdsLibrary::from_bytes(view.gds.clone()).unwrap();
-    let cells: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
-    assert_eq!(cells, vec![view.name.as_str()]);
-    let mut layers = BTreeSet::new();
-    let mut labels = BTreeSet::new();
-    for element in &library.structs[0].elems {
-        match element {
-            GdsElement::GdsBoundary(b) => {
-                layers.insert((b.layer, b.datatype));
-            }
-            GdsElement::GdsTextElem(t) => {
-                labels.insert((t.string.clone(), t.layer, t.texttype));
-            }
-            other => panic!("unexpected element {other:?}"),
-        }
-    }
-    (layers, labels)
+    common::gds_layers_and_labels(&view.name, &view.gds)
 }
 
 fn parse_lef(name: &str, text: &str) -> Result<lef21::LefLibrary, String> {

@@ -34,6 +34,20 @@ pub struct Row {
     pub diffusions: Vec<String>,
 }
 
+impl Row {
+    // one letter a slot: A, B, ... a device, d a dummy, | a break
+    pub fn text(&self) -> String {
+        self.slots
+            .iter()
+            .map(|s| match s {
+                Slot::Device(d) => Placement::letter(*d),
+                Slot::Dummy => 'd',
+                Slot::Break => '|',
+            })
+            .collect()
+    }
+}
+
 // Rows run bottom to top. The first and last rows are dummy rows, and every
 // active row starts and ends with a dummy finger.
 #[derive(Clone, Debug)]
@@ -673,16 +687,7 @@ impl Placement {
         writeln!(text, "placement of {name}: {:?}, {active} active rows of {} slots", self.kind, self.width()).unwrap();
         writeln!(text, "rows top to bottom, d a dummy finger, | a diffusion break").unwrap();
         for (index, row) in self.rows.iter().enumerate().rev() {
-            let cells: String = row
-                .slots
-                .iter()
-                .map(|s| match s {
-                    Slot::Device(d) => Placement::letter(*d),
-                    Slot::Dummy => 'd',
-                    Slot::Break => '|',
-                })
-                .collect();
-            writeln!(text, "  row {index:<2}  {cells}").unwrap();
+            writeln!(text, "  row {index:<2}  {}", row.text()).unwrap();
         }
         writeln!(text, "diffusion breaks {}", self.breaks()).unwrap();
         let (cx, cy) = self.centre();
@@ -738,15 +743,7 @@ mod tests {
     }
 
     fn row_text(p: &Placement, y: usize) -> String {
-        p.rows[y]
-            .slots
-            .iter()
-            .map(|s| match s {
-                Slot::Device(d) => Placement::letter(*d),
-                Slot::Dummy => 'd',
-                Slot::Break => '|',
-            })
-            .collect()
+        p.rows[y].text()
     }
 
     // ------------------------------------------------------------------------

@@ -1,11 +1,14 @@
 // ----------------------------------------------------------------------------
-// common/mod.rs    ngspice runs shared by the bench tests
+// common/mod.rs    ngspice runs and GDS readers shared by the tests
 // ----------------------------------------------------------------------------
 
 #![allow(dead_code)]
 
+use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+
+use gds21::{GdsElement, GdsLibrary};
 
 pub use kudzu_sizer::sizing::prediction::ngspice_errors;
 
@@ -72,4 +75,29 @@ pub fn run_ngspice(group: &str, case: &str, text: &str) -> String {
 
 pub fn run_bench(group: &str, deck: &str, netlist: &Path, case: &str) -> String {
     run_ngspice(group, case, &wrapper(deck, netlist))
+}
+
+// ----------------------------------------------------------------------------
+// GDS
+// ----------------------------------------------------------------------------
+
+// The layers and the labels (text, layer, type) of a one-cell GDS named name
+pub fn gds_layers_and_labels(name: &str, gds: &[u8]) -> (BTreeSet<(i16, i16)>, BTreeSet<(String, i16, i16)>) {
+    let library = GdsLibrary::from_bytes(gds.to_vec()).unwrap();
+    let cells: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+    assert_eq!(cells, vec![name]);
+    let mut layers = BTreeSet::new();
+    let mut labels = BTreeSet::new();
+    for element in &library.structs[0].elems {
+        match element {
+            GdsElement::GdsBoundary(b) => {
+                layers.insert((b.layer, b.datatype));
+            }
+            GdsElement::GdsTextElem(t) => {
+                labels.insert((t.string.clone(), t.layer, t.texttype));
+            }
+            other => panic!("unexpected element {other:?}"),
+        }
+    }
+    (layers, labels)
 }
