@@ -78,24 +78,11 @@ fn gds_holds_cells_layers_and_port_labels() {
 
     for (name, ports) in expected_ports {
         let view = views.iter().find(|v| v.name == name).unwrap();
-        let library = GdsLibrary::from_bytes(view.gds.clone()).unwrap();
-        let cells: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
-        assert_eq!(cells, vec![name]);
-
-        let mut layers = BTreeSet::new();
-        let mut labels = BTreeSet::new();
-        for element in &library.structs[0].elems {
-            match element {
-                GdsElement::GdsBoundary(b) => {
-                    layers.insert((b.layer, b.datatype));
-                }
-                GdsElement::GdsTextElem(t) => {
-                    assert_eq!((t.layer, t.texttype), (69, 5), "label {} off met2", t.string);
-                    labels.insert(t.string.clone());
-                }
-                other => panic!("unexpected element {other:?}"),
-            }
+        let (layers, placed) = gds_layers_and_labels(view);
+        for (text, layer, kind) in &placed {
+            assert_eq!((*layer, *kind), (69, 5), "label {text} off met2");
         }
+        let labels: BTreeSet<String> = placed.into_iter().map(|(text, _, _)| text).collect();
         let want: BTreeSet<String> = ports.iter().map(|p| p.to_string()).collect();
         assert_eq!(labels, want, "{name}");
 
