@@ -17,8 +17,8 @@ unset or holds no kit.
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds the sizer, sweeps the gm/ID tables (1,980 ngspice sweeps in 18 processes, 69 s on 8 cores and 187 s on 2 in the runs of `doc/reports/tables.md`), sizes the buffer and writes its netlist, every tile's GDS, LEF, netlist and placement report, and the top cell's GDS, LEF and floorplan report under `build/` |
-| `make test` | runs `cargo test`, `make check-prediction`, `make check-resistors`, then `signoff run signoff/dac_buffer.toml` whole (359 s on 8 cores in the CI run of commit c2726ce, whose whole run took 2,630 s of CPU) |
+| `make` | builds the sizer, sweeps the gm/ID tables (1,980 ngspice sweeps in 18 processes, 69 s on 8 cores and 187 s on 2 in the runs of `doc/reports/tables.md`), sizes the buffer and writes its netlist, every tile's GDS, LEF, netlist and placement report, the top cell's GDS, LEF and floorplan report, and the folded extraction of the top cell under `build/` |
+| `make test` | runs `cargo test`, `make check-prediction`, `make check-resistors`, `make check-guard-ring`, then `signoff run signoff/dac_buffer.toml` whole (497 s on 8 cores in the CI run of commit fd0a403, whose whole run took 3,751 s of CPU) |
 
 The other targets are listed below.
 
