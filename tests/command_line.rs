@@ -303,3 +303,22 @@ fn readme_states_what_the_build_needs() {
         assert!(readme.contains(target), "README does not name {target}");
     }
 }
+
+// ----------------------------------------------------------------------------
+// fold-extraction
+// ----------------------------------------------------------------------------
+
+#[test]
+fn fold_extraction_writes_a_good_input_and_refuses_a_bad_one() {
+    let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join("folded_case.spice");
+    let _ = std::fs::remove_file(&out);
+    let missing = sizer(&["fold-extraction", "tests/cases/no_such_extraction.spice", out.to_str().unwrap()]);
+    assert!(!missing.status.success() && text(&missing).contains("cannot read"), "{}", text(&missing));
+    let garbled = sizer(&["fold-extraction", "tests/cases/resistors/extracted_garbled.spice", out.to_str().unwrap()]);
+    assert!(!garbled.status.success() && text(&garbled).contains("extracted_garbled.spice:8:"), "{}", text(&garbled));
+    assert!(!out.exists(), "a failed fold wrote its output");
+
+    // the resistor tile's extraction holds no MOS device, so it is refused too
+    let no_mos = sizer(&["fold-extraction", "tests/cases/resistors/extracted_clean.spice", out.to_str().unwrap()]);
+    assert!(!no_mos.status.success() && text(&no_mos).contains("no MOS"), "{}", text(&no_mos));
+}

@@ -14,6 +14,7 @@ use std::fmt::Write;
 
 use crate::kit::passives::{self, RESISTOR_MODEL};
 use crate::layout::netlist::{Instance, Parasitic, Subckt};
+use crate::sizing::strings;
 
 #[derive(Clone, Debug, Default)]
 struct Fingers {
@@ -93,7 +94,7 @@ struct Chain {
 
 // A unit string runs between two nets that something else also touches;
 // every net inside it joins exactly two units and nothing but parasitics.
-fn fold_units(units: &[&Instance], others: &[&Instance], ports: &[String]) -> Result<(Vec<Chain>, usize), String> {
+fn fold_units(units: &[&Instance], others: &[&Instance], ports: &[String]) -> Result<Vec<Chain>, String> {
     let mut touches: BTreeMap<&str, usize> = BTreeMap::new();
     for i in others {
         for net in &i.nets {
@@ -104,14 +105,13 @@ fn fold_units(units: &[&Instance], others: &[&Instance], ports: &[String]) -> Re
         *touches.entry(port).or_default() += 1;
     }
     let mut ends_of: BTreeMap<&str, Vec<usize>> = BTreeMap::new();
-    let mut dummies = 0;
     let mut live = Vec::new();
     for (k, u) in units.iter().enumerate() {
         if u.nets.len() != 3 {
             return Err(format!("line {}: {} has {} nets, not two ends and a body", u.line, u.name, u.nets.len()));
         }
+        // a dummy unit has both ends on one net
         if u.nets[0] == u.nets[1] {
-            dummies += 1;
             continue;
         }
         live.push(k);
@@ -172,12 +172,7 @@ fn fold_units(units: &[&Instance], others: &[&Instance], ports: &[String]) -> Re
         }
         chains.push(chain);
     }
-    Ok((chains, dummies))
-}
-
-// one body of the string's value at the typical sheet
-fn equivalent_length(width: f64, ohms: f64) -> f64 {
-    (ohms - 2.0 * passives::head(width)) * passives::effective_width(width) / passives::SHEET + passives::LENGTH_LOSS
+    Ok(chains)
 }
 
 // ----------------------------------------------------------------------------
@@ -202,7 +197,7 @@ pub fn fold(extracted: &Subckt) -> Result<Folded, String> {
 
     let folded_mos = fold_mos(&mos)?;
     let not_units: Vec<&Instance> = mos.iter().chain(&others).copied().collect();
-    let (chains, _) = fold_units(&units, &not_units, &extracted.ports)?;
+    let chains = fold_units(&units, &not_units, &extracted.ports)?;
 
     // a parasitic on a string's inner net moves to the nearer end of it
     let mut moved_to: BTreeMap<&str, &str> = BTreeMap::new();
@@ -231,7 +226,7 @@ pub fn fold(extracted: &Subckt) -> Result<Folded, String> {
         writeln!(text, "Xm{k} {} {model} W={} L={} m={} mult={} ad={ad} as={as_} pd={pd} ps={ps}", nets.join(" "), number(*w), number(*l), number(m), number(m)).unwrap();
     }
     for (k, chain) in chains.iter().enumerate() {
-        let length = equivalent_length(chain.width, chain.ohms);
+        let length = strings::length_for_value(chain.width, chain.ohms);
         writeln!(text, "Xr{k} {} {} {} {RESISTOR_MODEL} W={} L={}", chain.ends[0], chain.ends[1], chain.body, number(chain.width), number(length)).unwrap();
     }
     for other in &others {

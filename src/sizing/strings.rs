@@ -26,8 +26,12 @@ pub fn string_value(width: f64, length: f64, count: u32) -> f64 {
 // string. Each head past the first pair becomes body length, so at a
 // sheet corner the body's share moves with the sheet and the heads' does not.
 pub fn equivalent_length(width: f64, length: f64, count: u32) -> f64 {
-    let body = string_value(width, length, count) - 2.0 * passives::head(width);
-    body * passives::effective_width(width) / passives::SHEET + passives::LENGTH_LOSS
+    length_for_value(width, string_value(width, length, count))
+}
+
+// length of one body of a value at the typical sheet, both heads counted
+pub fn length_for_value(width: f64, ohms: f64) -> f64 {
+    (ohms - 2.0 * passives::head(width)) * passives::effective_width(width) / passives::SHEET + passives::LENGTH_LOSS
 }
 
 // Whole unit counts that put every value within the tolerance, if any do

@@ -295,13 +295,14 @@ on it and folds Magic's netlist with `kudzu-sizer fold-extraction`: parallel fin
 become one device with m and mult set to their count and their junctions summed, and
 each resistor unit string becomes one body of the string's value, with every net and
 parasitic capacitor kept. Magic's own netlist holds 907 MOS and 196 resistor instances
-and ran one loop bench some 20 times slower. `signoff/dac_buffer.toml` points the top
+and ran one loop bench 20 times slower (134 s against 6.8 s of CPU, report "Class-AB buffer:
+rows after extraction", section 1). `signoff/dac_buffer.toml` points the top
 cell at the folded netlist, and the configuration's `folded` variable is emptied for
 `make`'s own extraction, so that one reads Magic's netlist. The figures of every row,
 schematic against extracted, and the wiring capacitance of the sensitive nets are given
-in the report "Class-AB buffer: rows after extraction". After extraction the phase
-margin falls to 49.9 deg at ff, -40 C, 3.0 V (row 55 deg) and is listed in
-`signoff/pending`; every other binding row is met.
+in the report "Class-AB buffer: rows after extraction". In the CI run of commit
+fd0a403 the phase margin after extraction falls to 49.9 deg at ff, -40 C, 3.0 V (row
+55 deg) and is listed in `signoff/pending`; every other binding row is met.
 
 ## 5 gm/ID tables
 
