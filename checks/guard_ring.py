@@ -107,7 +107,7 @@ def texts(layout, cell, pairs):
 # Ring
 # ----------------------------------------------------------------------------
 
-def closing_gap(ptap, largest, dbu):
+def closing_gap(largest, dbu):
     # the least growth, in grid steps, that closes the largest p-tap shape
     step = int(round(GRID_UM / dbu))
     for grow in range(1, 201):
@@ -124,7 +124,7 @@ def find_ring(ptap, dbu):
         if ptap.is_empty():
             raise Failed("no p-tap on the block")
         largest = max(ptap.each(), key=lambda p: p.bbox().area())
-        gap = closing_gap(ptap, largest, dbu)
+        gap = closing_gap(largest, dbu)
         where = box_text(largest.bbox(), dbu)
         if gap is None:
             raise Failed(f"no closed p-tap ring: the largest p-tap shape at {where} has no opening")
