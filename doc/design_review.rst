@@ -417,3 +417,8 @@ seen in a sign-off run, an extraction or the compiler's own tests.
      - Not fixed. Sizing for back-annotated wiring, and fewer tracks for the
        output gates in the output tiles, are the fixes.
      - open: ``dac_buffer:spec:phase_margin`` in ``signoff/pending``
+   * - N-16
+     - Through 50 kohm in series with INP (the ladder's output resistance) the
+       extracted buffer misses psrr_10k and ugb at ss, 125 C, 3.0 V.
+     - None. The rows are claimed for an ideal source.
+     - stated in the README

@@ -93,8 +93,11 @@ UGB more than 20% from ngspice at tt, 3.3 V, 27 C, or a supply current more than
 from ngspice at ff, -40 C, 3.6 V with the output at VDD - 0.3 V.
 
 The testbenches under `benches/` run the buffer as a unity-gain follower into
-20 pF || 10 kohm, and `signoff` runs each at the 27 points of the specification. The
-table below lists them.
+20 pF || 10 kohm, and `signoff` runs each at the 27 points of the specification. INP
+is driven by an ideal voltage source, and the rows are claimed for that source alone.
+A resistance in series with INP, such as the output resistance of the R-2R ladder,
+lowers the rejection of VDD at 10 kHz and the unity-gain bandwidth, and with 50 kohm
+both rows fail at ss, 125 C, 3.0 V. The table below lists the benches.
 
 | Bench | Figures | Method |
 | --- | --- | --- |
