@@ -420,5 +420,5 @@ seen in a sign-off run, an extraction or the compiler's own tests.
    * - N-16
      - Through 50 kohm in series with INP (the ladder's output resistance) the
        extracted buffer misses psrr_10k and ugb at ss, 125 C, 3.0 V.
-     - None. The rows are claimed for an ideal source.
-     - stated in the README
+     - None in the circuit.
+     - documented in README section 3
